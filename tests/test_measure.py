@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure import core, macro, startup, stress, trip, wakeup
+from measure import core, macro, startup, stress, supply_step, trip, wakeup
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -156,3 +156,35 @@ def test_stress_refuses_a_short_raw_file(tmp_path):
     (tmp_path / "short.txt").write_text("\n".join(lines[:-5]) + "\n")
     with pytest.raises(core.MeasureError, match="values, expected"):
         stress.worst_stress(case("stress_listing.txt"), str(tmp_path / "short.txt"))
+
+
+# supply step
+
+@pytest.mark.parametrize("name", ["supply_step_down_worse.dat", "supply_step_up_worse.dat"])
+def test_supply_step_worst_edge_in_both_orders(tmp_path, name):
+    # 8% on one edge and 4% on the other, each decaying with tau = 1 us
+    values = figures(run_cli("measure.supply_step", copy_as(tmp_path, name, "supply_step.dat")).stdout)
+    assert values["departure_pct"] == pytest.approx(8.0, abs=0.05)
+    assert values["recovery_us"] == pytest.approx(math.log(8), abs=0.02)
+
+
+def test_supply_step_finds_both_edges():
+    wave = core.load(case("supply_step_up_worse.dat"), ["vdda", "iload"])
+    starts = supply_step.edges(wave["time"], wave["vdda"], 3e-6)
+    assert starts == [pytest.approx(20e-6, abs=10e-9), pytest.approx(30e-6, abs=10e-9)]
+    results = supply_step.step_response(wave["time"], wave["iload"], starts)
+    assert results[0][0] == pytest.approx(4.0, abs=0.05)
+    assert results[1][0] == pytest.approx(8.0, abs=0.05)
+
+
+def test_supply_step_refuses_a_steady_supply():
+    time = np.linspace(0, 40e-6, 401)
+    with pytest.raises(core.MeasureError, match="moves by only"):
+        supply_step.edges(time, np.full_like(time, 3.3), 3e-6)
+
+
+def test_supply_step_truncated_file_fails(tmp_path):
+    result = run_cli("measure.supply_step", copy_as(tmp_path, "supply_step_truncated.dat", "supply_step.dat"))
+    assert result.returncode != 0
+    assert "fields, expected" in result.stderr
+    assert "departure_pct" not in result.stdout

@@ -87,6 +87,19 @@ def macro(name, current_a, current_b, flag_in_b):
                  "ready": ready, "phase_a": phase_a, "phase_b": phase_b})
 
 
+def supply_step(name, first, second):
+    # VDDA 3.3 V, down by 300 mV in 1 us at 20 us and back at 30 us; after
+    # each edge the 40 uA current departs by the given share and decays with
+    # tau = 1 us, so it is back within 1% at tau * ln(share / 1%) after the edge
+    time = np.union1d(np.linspace(0, 40e-6, 1001), [20.001e-6, 30.001e-6])
+    vdda = 3.3 - 0.3 * np.clip((time - 20e-6) / 1e-6, 0, 1) + 0.3 * np.clip((time - 30e-6) / 1e-6, 0, 1)
+    vdda = np.where(time < 1e-6, 3.3 * time / 1e-6, vdda)
+    iload = np.full_like(time, 40e-6)
+    for start, share in ((20e-6, -first), (30e-6, second)):
+        after = time > start
+        iload[after] += 40e-6 * share * np.exp(-(time[after] - start) / 1e-6)
+    write(name, {"time": time, "vdda": vdda, "iload": iload})
+
 
 def damaged():
     # the trip case cut off in the middle of a line, and one with a bad number
@@ -98,6 +111,14 @@ def damaged():
     lines[400] = lines[400].replace("e-05", "e-0S", 1)
     with open(os.path.join(HERE, "trip_garbled.dat"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def truncate(source, target, keep):
+    # a record cut off in the middle of a line
+    with open(os.path.join(HERE, source)) as handle:
+        lines = handle.read().splitlines()
+    with open(os.path.join(HERE, target), "w") as handle:
+        handle.write("\n".join(lines[:keep] + [lines[keep][:30]]) + "\n")
 
 
 def stress():
@@ -136,3 +157,6 @@ if __name__ == "__main__":
     macro("macro_a_high.dat", 42e-6, 38.4e-6, False)
     macro("macro_b_high.dat", 38.4e-6, 42e-6, True)
     stress()
+    supply_step("supply_step_down_worse.dat", 0.08, 0.04)
+    supply_step("supply_step_up_worse.dat", 0.04, 0.08)
+    truncate("supply_step_down_worse.dat", "supply_step_truncated.dat", 700)
