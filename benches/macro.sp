@@ -32,7 +32,7 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 * electrode pair
 Rload e1 e2 20k
 
-* every vector kept on the 50 ns output grid only, since the whole netlist is saved for the stress figures
+* every vector kept on the 50 ns output grid
 .options interp
 
 * The comparator and the shifters cut the step to a fraction of a ns at every clock edge. The default
@@ -42,7 +42,7 @@ Rload e1 e2 20k
 
 .control
 set num_threads=1
-save all
+save v(vdda) i(Vdda) v(e1) v(e2) v(flag) v(ready) v(phase_a) v(phase_b)
 tran 50n 165u
 
 set wr_singlescale
@@ -55,10 +55,5 @@ let ready = v(ready)
 let phase_a = v(phase_a)
 let phase_b = v(phase_b)
 wrdata macro.dat vdda idd iload flag ready phase_a phase_b
-
-* every device's terminals on the 50 ns output grid, for the stress figures
-listing e > listing.txt
-linearize
-write stress.raw
 .endc
 .end

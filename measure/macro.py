@@ -4,7 +4,6 @@ import os
 
 import numpy as np
 
-from measure import stress
 from measure.core import (MeasureError, crossing, integral, load, main_wrapper, report,
                           rising_edges, run_folder, window_mean, worst_departure)
 
@@ -73,8 +72,6 @@ def main(argv):
                 ["vdda", "idd", "iload", "flag", "ready", "phase_a", "phase_b"])
     for name, value in measure(wave).items():
         report(name, value)
-
-    stress.report_stress(folder)
 
 
 if __name__ == "__main__":
