@@ -6,7 +6,9 @@ CONFIG  := signoff/gopstimbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO   := build/signoff/gopstimbias.sim.macro/spec/macro/typ
 
-.PHONY: all setup sequencer macro test pytest signoff clean
+JOBS    ?= 4
+
+.PHONY: all setup sequencer macro test pytest signoff crossings startup-seeds clean
 
 all: sequencer
 
@@ -41,6 +43,27 @@ signoff: setup sequencer
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# runs outside CI: each block's short benches at the crossings of process, passives,
+# supply and temperature, and the start-up over 40 seeds with the branch sources skewed
+CROSSING_CORNERS := slow_cold_high fast_hot_low ss_bcs_high_hot ff_wcs_low_cold
+CROSSING_BENCHES := output compliance drift wakeup startup loop powerdown supply_step trip vddl
+
+crossings: setup sequencer
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    -j $(JOBS) --out build/crossings/$$corner; \
+	  $(SIGNOFF) sim crossings/crossings.toml output --corner $$corner --samples 0 --at code=0,15 \
+	    -j $(JOBS) --out build/crossings/$$corner-codes; \
+	done 2>&1 | tee build/crossings/summary.log
+
+startup-seeds: setup
+	$(PYTHON) crossings/make_skew.py
+	for skew in plus minus; do for corner in typ slow fast; do \
+	  $(SIGNOFF) sim build/skew/$$skew.toml startup --corner $$corner --samples 40 \
+	    -j $(JOBS) --out build/skew/run-$$skew-$$corner; \
+	done; done 2>&1 | tee build/skew/summary.log
 
 clean:
 	rm -rf build

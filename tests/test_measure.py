@@ -47,6 +47,12 @@ def test_startup_timed_from_supply_reaching_2v8(name):
     assert startup.ramp_settle_us(case(name)) == pytest.approx(math.log(50), abs=0.01)
 
 
+@pytest.mark.parametrize("name", ["startup_fast.dat", "startup_slow.dat"])
+def test_startup_final_current(name):
+    # 5 uA reached with tau = 1 us, read over the last 2 us of the record
+    assert startup.final_ua(case(name)) == pytest.approx(5.0, rel=1e-6)
+
+
 def test_settle_is_zero_when_already_inside_band():
     time = np.linspace(0, 10e-6, 101)
     assert core.settle_time(time, np.full_like(time, 1.0), 2e-6) == 0.0
