@@ -61,7 +61,6 @@ if vecmax(time) > 149.9u
 end
 
 * c) VDDL lost at 40 us during phase A
-* The 10 ns step limit carries the reference's HBTs through their abrupt power-down.
 alterparam t_vdda=1u
 alterparam t_vddl=40u
 alterparam vddl_start=1
@@ -69,7 +68,7 @@ alterparam vddl_end=0
 alterparam pd_on=0
 alterparam phase_a_on=1
 reset
-tran 20n 70u 0 10n
+tran 20n 70u
 let ie = abs(v(e1) - v(e2)) / 20k
 meas tran i_before find ie at=39u
 meas tran t_cross when v(vddl)=0.5 fall=1

@@ -46,10 +46,26 @@ The project row trip_dc_gap read 2.4% at typ, 1.9% at slow and 3.2% at fast (tri
 
 The first comparator had its tail as a plain switch to VDDA, so the input pair ran at about 2.3 V of overdrive and the latch's offset reached the input almost undivided. Over 5 mismatch samples it tripped at 87.8 to 94.5% at code 10 and up to 99.3% at code 0, and 3 of the 10 runs gave no figure (flag high at the start, or no trip). The tail is now a long device of about 5 uA, the input pair is 40 um² a device and the latch pair 16 um². Over 3 samples at code 0 the trip then spread from 89.6 to 93.9% (sigma 2.3%), while the crossing of the two inputs alone stayed within 90.3 to 90.9%, so the comparator's offset (1.4 to 3 mV) still dominates. A preamplifier phase ahead of the latch is the next step.
 
-## Gate line kicked above VDDA at wake-up (open)
+## Gate line kicked above VDDA at wake-up
 
-At each wake-up the start-up lifts the OTA's first-stage output from ground to about 0.9 V before the second stage conducts, and the 2 pF Miller capacitor carries that step onto the gate line, which is held at VDDA in power-down. The gate line rises to 3.79 V at typ, 0.49 V above VDDA, for about 1 us until the drain junctions of its pull-ups clamp it (macro bench at typ, schematic: largest VGD 3.80 V on the reference's output PMOS, largest VDS 3.79 V on the second stage). Current and timing are not affected. A start-up that pulls the gate line down directly, instead of lifting the first-stage output, would remove the kick, and it is not done yet.
+At each wake-up the start-up lifts the OTA's first-stage output from ground to about 0.9 V before the second stage conducts, and the 2 pF Miller capacitor carries that step onto the gate line, which is held at VDDA in power-down. The gate line rises to 3.79 V at typ, 0.49 V above VDDA, for about 1 us until the drain junctions of its pull-ups clamp it (macro bench at typ, schematic: largest VGD 3.80 V on the reference's output PMOS, largest VDS 3.79 V on the second stage). Current and timing are not affected. The compensation capacitor now runs from the first-stage output to ground (see the supply-step note below), so lifting o1 no longer reaches the gate line. The stress bench at fast now reads a largest VGD of 3.64 V, on the reference's output PMOS while the gate line sits 21 mV above VDDA for a few ns at the power-down release (schematic).
 
 ## Comparator kickback at slow (open)
 
 In the CI run of commit 7c4e6fd the project row trip_dc_gap read 3.455% at slow against 1% (trip bench, schematic), while typ read 0.43% and fast 0.06%. At slow each comparator decision moves both inputs by about 55 mV, between about 215 mV and 160 mV on the sense side, and one decision set the flag at 94.5% of the current while the one-period means of the inputs still differed by 7.4 mV. The large input devices (40 um² each) see their common source swing by volts at every reset and evaluation, and their gate capacitance carries that onto the 2 pF input capacitors. The locked row adaptor_trip still passed at slow (94.49%), but only just. A preamplifier or a cascode between the input pair and the latch, so that the pair's source and drains no longer swing, is the fix, and it is not made yet.
+
+## Supply step collapsed the load current
+
+A 300 mV VDDA step in 1 us in the middle of phase A moved the load current by 40.9% at typ (supply-step bench, schematic), as the review of the first cut had found. The gate line is a PMOS diode node and follows VDDA by itself, but the 2 pF Miller capacitor ran from it to the first-stage output o1, which is referred to ground. Each VDDA edge carried most of its step onto o1, and the second stage then pulled the gate line by tens of percent of its current. The capacitor (now 3 pF) goes from o1 to ground instead. The departure fell to 1.05% at typ, 1.16% at slow and 0.96% at fast, each back within 1% in under 0.75 us.
+
+## Loop bench read the output diode as a loop
+
+With the compensation on o1, the loop bench first read 36.7 degrees of phase margin with a crossover at 126 MHz at typ. The bench opens the loop between ota_out and gate, and the output PMOS had its gate on the gate side and its drain on ota_out, so the break turned the output diode into a transconductor inside the measured loop. The diode now has its gate on ota_out, the top joins ota_out to gate as before, and the bench reads 80 degrees at 0.26 MHz at every corner.
+
+## HBT stall at a control edge and at power-down
+
+The output bench at code 0 stopped with 'timestep too small' in the reference's area-1 npn13G2 at 22.0049 us, 4.9 ns into the phase request edge, at ff MOS with wcs passives and HBTs, 2.8 V, -20 C and VDDL 1.08 V (schematic of commit 2b97b22). The same deck with VDDL at 1.2 or 1.32 V ran through. Saving the branch nodes showed that the area-1 node moved by only 1.4 uV before the stop, so no large disturbance reached it. With 100 fF on each branch node that deck ran to the end, and both branch nodes now carry a cap_cmim of about 100 fF. Then case c of the VDDL bench at slow, with its 10 ns step limit removed, stopped the same way at 40.571 us, where VDDL is lost and the reference powers down at -20 C. That deck ran to the end with gmin raised to 1e-10, with trapezoidal integration, with reltol at 1e-3, or with abstol lowered from 1e-12 to 1e-14 A, and abstol alone also carried the first deck through without the branch capacitors, at the same run time (15.8 s). Both stops come where a cold HBT carries currents near the default absolute tolerance of 1 pA. Our reading, not proven, is that the loose tolerance there lets the step grow across a change that the Newton iteration then cannot follow. The project's simulator options now set abstol=1e-14, and the VDDL bench's 10 ns step limit is gone.
+
+## Supply-step measurement repeated its first edge
+
+The first version of measure/supply_step.py never returned on the test records. After finding the supply's falling edge it searched again from the crossing itself, found the same crossing, and appended it without end. The search now starts at the first sample after each crossing and alternates the edge direction. A test reads both edges of a two-edge record.
