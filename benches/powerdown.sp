@@ -30,12 +30,9 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 * electrodes
 Rload e1 e2 20k
 
-* every vector kept on the output grid, since the whole netlist is saved for the stress figures
-.options interp
-
 .control
 set num_threads=1
-save all
+save i(Vdda) i(Vddl)
 tran 50n 40u
 
 * mean currents once settled
@@ -47,10 +44,5 @@ let idd_na = idd_mean * 1e9
 let ivddl_na = iddl_mean * 1e9
 echo "idd_na = $&idd_na"
 echo "ivddl_na = $&ivddl_na"
-
-* every device's terminals, for the stress figures
-listing e > listing.txt
-linearize
-write stress.raw
 .endc
 .end
