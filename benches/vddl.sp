@@ -29,6 +29,10 @@ Rload e1 e2 20k
 
 Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
 
+* First-order integration here, because the reference powers down from a cold start in case c and
+* the second-order steps stopped the solver in the area-1 HBT there (ff MOS, wcs passives, -20 C).
+.options maxord=1
+
 .control
 set num_threads=1
 save v(vdda) v(vddl) v(e1) v(e2)
