@@ -111,12 +111,4 @@ Xpdgate gate   pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 Xpdo1  o1      pd   vss  vss  sg13_hv_nmos w=1u l=0.6u ng=1
 Xpddet det     pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 
-* estimated wire loads
-Cw_gate gate vss 30f
-Cw_out  ota_out vss 10f
-Cw_va   va vss 10f
-Cw_vb   vb vss 10f
-Cw_o1   o1 vss 5f
-Cw_det  det vss 5f
-
 .ends reference
