@@ -7,7 +7,7 @@ Xpa   va      gate vdda vdda sg13_hv_pmos w=5u l=5u ng=5
 Xpb   vb      gate vdda vdda sg13_hv_pmos w=5u l=5u ng=5
 Xpout iref    gate vdda vdda sg13_hv_pmos w=5u l=5u ng=5
 Xptail tail   gate vdda vdda sg13_hv_pmos w=1u l=5u ng=1
-Xpload ota_out gate vdda vdda sg13_hv_pmos w=2u l=5u ng=2
+Xpload ota_out ota_out vdda vdda sg13_hv_pmos w=2u l=5u ng=2  ; output diode, kept whole when the loop bench opens ota_out from gate
 
 * Both R2 are 23 segments and R1 is 3, all of one 9.8 kOhm rppd segment.
 * Self-heating is off in the HBTs, since they dissipate about 1 uW and the
@@ -38,6 +38,12 @@ Xr2a19 r2a_19 r2a_20 vss rppd w=1u l=37.6u b=0
 Xr2a20 r2a_20 r2a_21 vss rppd w=1u l=37.6u b=0
 Xr2a21 r2a_21 r2a_22 vss rppd w=1u l=37.6u b=0
 Xr2a22 r2a_22 vss vss rppd w=1u l=37.6u b=0
+
+* branch node capacitors
+* With only wiring on the branch nodes, the area-1 HBT stopped the solver at the minimum step
+* during control edges elsewhere in the macro.
+Xcva va vss cap_cmim w=8u l=8u  ; about 100 fF, branch pole stays above 100 MHz
+Xcvb vb vss cap_cmim w=8u l=8u
 
 * area-8 branch, eight unit devices
 Xr10 vb r1_1 vss rppd w=1u l=37.6u b=0
@@ -82,8 +88,11 @@ Xld1 mir mir vss vss sg13_hv_nmos w=2u l=16u ng=1
 Xld2 o1  mir vss vss sg13_hv_nmos w=2u l=16u ng=1
 
 * OTA second stage and compensation
+* The compensation capacitor goes from o1 to ground, not across the second stage. The gate line
+* is a PMOS diode node that follows VDDA, and a capacitor from it to o1 carried every VDDA edge
+* onto o1 and moved the current by tens of percent.
 Xcs  ota_out o1 vss vss sg13_hv_nmos w=8u l=16u ng=4  ; four load units at four times their current
-Xcc  o1 ota_out cap_cmim w=36u l=36u
+Xcc  o1 vss cap_cmim w=45u l=45u  ; about 3 pF, dominant pole near 0.25 MHz loop crossover
 
 * start-up
 * Qdet shares the area-1 diode voltage and pulls det low once the diode

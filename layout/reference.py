@@ -59,10 +59,14 @@ DEVICES = [
     ("Xqb7", "npn13G2", {}, ("hbt", (3, 3))),
     ("Xqdet", "npn13G2", {}, ("hbt", (2, 5))),
 
-    # Miller and start-up capacitors
-    ("Xcc", "cmim", {"w": "36u", "l": "36u"}, ("caps", 0)),
-    ("Xcdetb", "cmim", {"w": "12u", "l": "12u"}, ("caps", 1)),
-    ("Xccp", "cmim", {"w": "6u", "l": "6u"}, ("caps", 2)),
+    # compensation and branch node capacitors
+    ("Xcc", "cmim", {"w": "45u", "l": "45u"}, ("caps", 0)),
+    ("Xcva", "cmim", {"w": "8u", "l": "8u"}, ("caps", 1)),
+    ("Xcvb", "cmim", {"w": "8u", "l": "8u"}, ("caps", 2)),
+
+    # start-up capacitors
+    ("Xcdetb", "cmim", {"w": "12u", "l": "12u"}, ("startcaps", 0)),
+    ("Xccp", "cmim", {"w": "6u", "l": "6u"}, ("startcaps", 1)),
 
     # R2 of the area-1 branch
     ("Xr2a0", "rppd", SEGMENT, ("resistors", 2)),
@@ -122,7 +126,7 @@ DEVICES = [
 
 # Rows of groups from the bottom up. Each row has a band of routing tracks
 # above it, and nets that reach several bands meet on trunks at the right.
-FLOORPLAN = [["resistors"], ["hbt", "caps"], ["nmos"], ["mirror"], ["pair"], ["hold"]]
+FLOORPLAN = [["resistors"], ["hbt", "caps"], ["nmos"], ["mirror"], ["pair", "startcaps"], ["hold"]]
 HBT_ARRAY = 5
 RESISTOR_SLOTS = 53
 
@@ -485,10 +489,10 @@ def resistor_array(layout, devices):
 
 # capacitors
 
-def capacitor_row(layout, devices):
-    group = Group(layout, "caps")
+def capacitor_row(layout, row, devices):
+    group = Group(layout, row)
     x = 0.6
-    found = [(position[1], name, parameters, nets) for name, (_, parameters, position, nets) in devices.items() if position[0] == "caps"]
+    found = [(position[1], name, parameters, nets) for name, (_, parameters, position, nets) in devices.items() if position[0] == row]
     for _, name, parameters, nets in sorted(found):
         width, length = number(parameters["w"]) * 1e6, number(parameters["l"]) * 1e6
         group.place("cmim", parameters, x, 0)
@@ -533,13 +537,13 @@ def build(layout, ports, devices):
     canvas = Group(layout, TOP)
     top = canvas.cell
     groups = {}
-    for row in {position[0] for _, _, position, _ in devices.values()}:
-        if row == "hbt":
+    for row, pcell in {position[0]: pcell for pcell, _, position, _ in devices.values()}.items():
+        if pcell == "npn13G2":
             groups[row] = hbt_array(layout, devices)
-        elif row == "resistors":
+        elif pcell == "rppd":
             groups[row] = resistor_array(layout, devices)
-        elif row == "caps":
-            groups[row] = capacitor_row(layout, devices)
+        elif pcell == "cmim":
+            groups[row] = capacitor_row(layout, row, devices)
         else:
             units = units_of(devices, row)
             groups[row] = mos_row(layout, row, units, units[0][1] == "pmosHV")
