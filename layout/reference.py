@@ -17,12 +17,12 @@ SEGMENT = {"w": "1u", "l": "37.6u", "b": "0"}
 # the 5x5 array and resistors at an index of the segment array; free places
 # there become shorted dummies.
 DEVICES = [
-    # mirror row
-    ("Xpa", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", 0)),
-    ("Xpout", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", 1)),
-    ("Xpb", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", 2)),
-    ("Xptail", "pmosHV", {"w": "1u", "l": "5u", "ng": "1"}, ("mirror", 3)),
-    ("Xpload", "pmosHV", {"w": "2u", "l": "5u", "ng": "2"}, ("mirror", 4)),
+    # mirror row, branches and output in common centroid
+    ("Xpa", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
+    ("Xpb", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", (2, 6, 9, 10, 13))),
+    ("Xpout", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", (3, 4, 7, 12, 14))),
+    ("Xpload", "pmosHV", {"w": "2u", "l": "5u", "ng": "2"}, ("mirror", (0, 16))),
+    ("Xptail", "pmosHV", {"w": "1u", "l": "5u", "ng": "1"}, ("mirror", 17)),
 
     # OTA input pair and start-up
     ("Xin1", "pmosHV", {"w": "20u", "l": "4u", "ng": "4"}, ("pair", (0, 3, 4, 7))),
@@ -40,12 +40,12 @@ DEVICES = [
     ("Xpdgate", "pmosHV", {"w": "1u", "l": "0.5u", "ng": "1"}, ("hold", 2)),
     ("Xpddet", "pmosHV", {"w": "1u", "l": "0.5u", "ng": "1"}, ("hold", 3)),
 
-    # NMOS
-    ("Xld1", "nmosHV", {"w": "2u", "l": "16u", "ng": "1"}, ("nmos", 0)),
-    ("Xcs", "nmosHV", {"w": "8u", "l": "16u", "ng": "4"}, ("nmos", 1)),
-    ("Xld2", "nmosHV", {"w": "2u", "l": "16u", "ng": "1"}, ("nmos", 2)),
-    ("Xinvn", "nmosHV", {"w": "0.5u", "l": "2u", "ng": "1"}, ("nmos", 3)),
-    ("Xpdo1", "nmosHV", {"w": "1u", "l": "0.6u", "ng": "1"}, ("nmos", 4)),
+    # NMOS, first-stage loads between the halves of the second stage
+    ("Xcs", "nmosHV", {"w": "8u", "l": "16u", "ng": "4"}, ("nmos", (0, 1, 4, 5))),
+    ("Xld1", "nmosHV", {"w": "2u", "l": "16u", "ng": "1"}, ("nmos", 2)),
+    ("Xld2", "nmosHV", {"w": "2u", "l": "16u", "ng": "1"}, ("nmos", 3)),
+    ("Xinvn", "nmosHV", {"w": "0.5u", "l": "2u", "ng": "1"}, ("nmos", 6)),
+    ("Xpdo1", "nmosHV", {"w": "1u", "l": "0.6u", "ng": "1"}, ("nmos", 7)),
 
     # HBTs
     ("Xqa", "npn13G2", {}, ("hbt", (2, 2))),
@@ -72,42 +72,42 @@ DEVICES = [
     ("Xr2a0", "rppd", SEGMENT, ("resistors", 2)),
     ("Xr2a1", "rppd", SEGMENT, ("resistors", 3)),
     ("Xr2a2", "rppd", SEGMENT, ("resistors", 6)),
-    ("Xr2a3", "rppd", SEGMENT, ("resistors", 7)),
+    ("Xr2a3", "rppd", SEGMENT, ("resistors", 9)),
     ("Xr2a4", "rppd", SEGMENT, ("resistors", 10)),
-    ("Xr2a5", "rppd", SEGMENT, ("resistors", 11)),
+    ("Xr2a5", "rppd", SEGMENT, ("resistors", 13)),
     ("Xr2a6", "rppd", SEGMENT, ("resistors", 14)),
-    ("Xr2a7", "rppd", SEGMENT, ("resistors", 15)),
+    ("Xr2a7", "rppd", SEGMENT, ("resistors", 17)),
     ("Xr2a8", "rppd", SEGMENT, ("resistors", 18)),
     ("Xr2a9", "rppd", SEGMENT, ("resistors", 21)),
     ("Xr2a10", "rppd", SEGMENT, ("resistors", 25)),
     ("Xr2a11", "rppd", SEGMENT, ("resistors", 28)),
     ("Xr2a12", "rppd", SEGMENT, ("resistors", 29)),
-    ("Xr2a13", "rppd", SEGMENT, ("resistors", 31)),
-    ("Xr2a14", "rppd", SEGMENT, ("resistors", 32)),
+    ("Xr2a13", "rppd", SEGMENT, ("resistors", 32)),
+    ("Xr2a14", "rppd", SEGMENT, ("resistors", 33)),
     ("Xr2a15", "rppd", SEGMENT, ("resistors", 36)),
     ("Xr2a16", "rppd", SEGMENT, ("resistors", 37)),
     ("Xr2a17", "rppd", SEGMENT, ("resistors", 40)),
     ("Xr2a18", "rppd", SEGMENT, ("resistors", 41)),
     ("Xr2a19", "rppd", SEGMENT, ("resistors", 44)),
     ("Xr2a20", "rppd", SEGMENT, ("resistors", 45)),
-    ("Xr2a21", "rppd", SEGMENT, ("resistors", 48)),
-    ("Xr2a22", "rppd", SEGMENT, ("resistors", 49)),
+    ("Xr2a21", "rppd", SEGMENT, ("resistors", 47)),
+    ("Xr2a22", "rppd", SEGMENT, ("resistors", 48)),
 
     # R2 of the area-8 branch
     ("Xr2b0", "rppd", SEGMENT, ("resistors", 4)),
     ("Xr2b1", "rppd", SEGMENT, ("resistors", 5)),
-    ("Xr2b2", "rppd", SEGMENT, ("resistors", 8)),
-    ("Xr2b3", "rppd", SEGMENT, ("resistors", 9)),
-    ("Xr2b4", "rppd", SEGMENT, ("resistors", 12)),
-    ("Xr2b5", "rppd", SEGMENT, ("resistors", 13)),
-    ("Xr2b6", "rppd", SEGMENT, ("resistors", 16)),
-    ("Xr2b7", "rppd", SEGMENT, ("resistors", 17)),
+    ("Xr2b2", "rppd", SEGMENT, ("resistors", 7)),
+    ("Xr2b3", "rppd", SEGMENT, ("resistors", 8)),
+    ("Xr2b4", "rppd", SEGMENT, ("resistors", 11)),
+    ("Xr2b5", "rppd", SEGMENT, ("resistors", 12)),
+    ("Xr2b6", "rppd", SEGMENT, ("resistors", 15)),
+    ("Xr2b7", "rppd", SEGMENT, ("resistors", 16)),
     ("Xr2b8", "rppd", SEGMENT, ("resistors", 19)),
     ("Xr2b9", "rppd", SEGMENT, ("resistors", 20)),
     ("Xr2b10", "rppd", SEGMENT, ("resistors", 23)),
     ("Xr2b11", "rppd", SEGMENT, ("resistors", 24)),
     ("Xr2b12", "rppd", SEGMENT, ("resistors", 27)),
-    ("Xr2b13", "rppd", SEGMENT, ("resistors", 33)),
+    ("Xr2b13", "rppd", SEGMENT, ("resistors", 31)),
     ("Xr2b14", "rppd", SEGMENT, ("resistors", 34)),
     ("Xr2b15", "rppd", SEGMENT, ("resistors", 35)),
     ("Xr2b16", "rppd", SEGMENT, ("resistors", 38)),
@@ -115,7 +115,7 @@ DEVICES = [
     ("Xr2b18", "rppd", SEGMENT, ("resistors", 42)),
     ("Xr2b19", "rppd", SEGMENT, ("resistors", 43)),
     ("Xr2b20", "rppd", SEGMENT, ("resistors", 46)),
-    ("Xr2b21", "rppd", SEGMENT, ("resistors", 47)),
+    ("Xr2b21", "rppd", SEGMENT, ("resistors", 49)),
     ("Xr2b22", "rppd", SEGMENT, ("resistors", 50)),
 
     # R1
@@ -260,14 +260,14 @@ def shapes_of(cell, layer):
 GATE_BAR = (-0.96, -0.6)
 TAP_ROW = (-2.4, -1.62)
 SLOT = 2.4
-SLOT_GAP = 1.2
+SLOT_GAP = 0.8
 TAP_MARGIN = 2.0
 
 
 def mos_row(layout, name, units, pmos):
     """units: (device, PCell, finger width, l, fingers, nets) in order along the row."""
     group = Group(layout, name)
-    x, extent, slots = TAP_MARGIN, [], []
+    x, height = TAP_MARGIN, 0.0
     for device, pcell, finger, length, fingers, nets in units:
         parameters = {"w": micron(finger * fingers), "l": micron(length), "ng": str(fingers)}
         probe = layout.create_cell(pcell, "SG13_dev", parameters)
@@ -305,8 +305,7 @@ def mos_row(layout, name, units, pmos):
         group.pins += [(gate, x + 0.4, sum(GATE_BAR) / 2, 0),
                        (source, x + slot / 2, top + 0.995, 0),
                        (drain, x + slot - 0.4, top + 0.295, 1)]
-        extent.append((x, top))
-        slots.append(device)
+        height = max(height, top)
         x += slot + SLOT_GAP
 
     # well or substrate tie along the row, with a pin at each end
@@ -317,7 +316,6 @@ def mos_row(layout, name, units, pmos):
         group.pins.append((tie, end, sum(TAP_ROW) / 2, 0))
 
     # one well and one thick-oxide region for the row
-    height = max(top for _, top in extent)
     if pmos:
         group.box(NWELL, -1.0, TAP_ROW[0] - 1.0, length + 1.0, height + 0.8)
     group.box(TGO, -1.0, TAP_ROW[0] - 1.0, length + 1.0, height + 0.8)
@@ -400,6 +398,18 @@ def hbt_array(layout, devices):
 RESISTOR_PITCH = 2.0
 
 
+def chain_of(start, segments, internal):
+    found, queue = {start}, [start]
+    while queue:
+        index = queue.pop()
+        for net in segments[index][1]:
+            for other in internal.get(net, []):
+                if other not in found:
+                    found.add(other)
+                    queue.append(other)
+    return found
+
+
 def resistor_array(layout, devices):
     group = Group(layout, "resistors")
     segments = {}
@@ -419,7 +429,7 @@ def resistor_array(layout, devices):
     internal = {net: ends for net, ends in internal.items() if len(ends) == 2 and net not in used_elsewhere}
 
     # turn each segment so that a series node has both ends on one side
-    side = {}
+    side, flip = {}, {"bottom": "top", "top": "bottom"}
     for start in sorted(segments):
         if start in side:
             continue
@@ -431,9 +441,19 @@ def resistor_array(layout, devices):
                 for other in internal.get(net, []):
                     if other not in side:
                         first, second = segments[other][1]
-                        flip = {"bottom": "top", "top": "bottom"}
                         side[other] = {net: where, (second if first == net else first): flip[where]}
                         queue.append(other)
+
+    # every string shares the array's centre
+    strings = {}
+    for index, (name, nets, _) in segments.items():
+        if name:
+            strings.setdefault(min(chain_of(index, segments, internal)), []).append(index)
+    for indices in strings.values():
+        centroid = sum(indices) / len(indices)
+        if abs(centroid - (RESISTOR_SLOTS - 1) / 2) > 1e-6:
+            names = sorted(segments[index][0] for index in indices)
+            raise LayoutError(f"the string of {names[0]} has its centroid at {centroid}, not at the array's centre")
 
     # place the segments and find their heads
     heads = {"bottom": [], "top": []}
