@@ -376,6 +376,13 @@ def hbt_array(layout, devices):
     group.box(M2, left, top, left + 0.6, top + 1.4)
     group.pins.append(("vss", left + 0.3, top + 1.2, 2))
 
+    # substrate tie beside the array, on the emitters' bar
+    group.place("ptap1", {"w": "0.78u", "l": micron(top + 7.0)}, left - 1.6, -3.3)
+    for row in range(HBT_ARRAY):
+        y = row * HBT_PITCH[1]
+        group.box(M1, left - 1.4, y - 0.2, left + 0.6, y + 0.2)
+        group.via(left + 0.3, y, 0, 1)
+
     # like diodes joined to their neighbours in Metal1
     for (row, column), net in diode.items():
         x, y = centre[row, column]
