@@ -10,9 +10,10 @@ Rpdb pd_b_src pd_b 1k
 * ota_out joined to gate as at the top level
 Xref vdda 0 pd pd_b iref_src gate gate reference
 
-* The bias block takes iref into a diode-connected NMOS, which holds it near 1.1 V.
-Vamm  iref_src iref 0
-Xload iref iref 0 0 sg13_hv_nmos w=5u l=4u ng=5
+* load as the bias block's input: its shift resistor over its mirror diode
+Vamm   iref_src iref 0
+Xshift iref diode 0 rppd w=1u l=240u b=0
+Xdiode diode diode 0 0 sg13_hv_nmos w=5u l=4u ng=5
 
 .control
 set num_threads=1
