@@ -14,8 +14,8 @@ SEGMENT = {"w": "1u", "l": "37.6u", "b": "0"}
 # Each row is one schematic device: name, PCell, parameters, position.
 # A MOS position is (row, order); a tuple of orders splits the device into
 # single-finger units placed at those orders. HBTs sit at (row, column) of
-# the 5x5 array and resistors at an index of the segment array; free places
-# there become shorted dummies.
+# the 5x5 array or beside it, and resistors at an index of the segment array;
+# free places in either array become shorted dummies.
 DEVICES = [
     # mirror row, branches and output in common centroid
     ("Xpa", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
