@@ -10,7 +10,9 @@ JOBS    ?= 4
 
 .PHONY: all setup sequencer macro test pytest signoff crossings startup-seeds clean
 
-all: sequencer
+all: sequencer layout
+
+include layout/layout.mk
 
 setup: build/.setup
 
@@ -27,18 +29,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # main job: the whole macro at the typical corner, and a plot of its pulse
-macro: setup sequencer
+macro: setup sequencer layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner typ
 	$(PYTHON) -m measure.plot $(MACRO)/macro.dat build/macro_pulse.png "macro bench, typ (schematic)"
 	@echo "pulse plot: build/macro_pulse.png"
 
 # tests: measurement tests, then signoff on every configuration
-test: setup sequencer pytest signoff
+test: setup sequencer layout pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest
 
-signoff: setup sequencer
+signoff: setup sequencer layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -49,7 +51,7 @@ signoff: setup sequencer
 CROSSING_CORNERS := slow_cold_high fast_hot_low ss_bcs_high_hot ff_wcs_low_cold
 CROSSING_BENCHES := output compliance drift wakeup startup loop powerdown supply_step trip vddl
 
-crossings: setup sequencer
+crossings: setup sequencer layout
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \

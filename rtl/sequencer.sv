@@ -1,4 +1,6 @@
-`timescale 1ns / 1ps
+// A step that ngspice rejects and retries inside one nanosecond must not reach Icarus as a
+// time reversal, which aborts d_cosim, so the time precision is 1 ns.
+`timescale 1ns / 1ns
 
 // Wake-up and phase sequencer of gopstimbias, on the 1.2 V logic supply.
 // From reset the macro is powered down. When enable rises the code is sampled, pd is
