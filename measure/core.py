@@ -10,6 +10,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSettled(MeasureError):
+    """The signal is still outside its band at the end of the record."""
+
+
 def load(path, names):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -120,7 +124,7 @@ def settle_time(time, values, start, band=0.02, final_window=2e-6):
         return 0.0
     last = candidates[-1]
     if last >= len(time) - 1 or time[last] >= stop - final_window:
-        raise MeasureError("the signal is still outside the band at the end of the record")
+        raise NotSettled("the signal is still outside the band at the end of the record")
 
     # band edge crossing between the last outside sample and the next one
     edge = final + tolerance if values[last] > final else final - tolerance

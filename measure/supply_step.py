@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from measure.core import MeasureError, crossing, load, main_wrapper, report, run_folder, settle_time, window_mean
+from measure.core import (MeasureError, NotSettled, crossing, load, main_wrapper, report, run_folder, settle_time,
+                          window_mean)
 
 SETTLED_WINDOW = 2e-6
 RECOVERY_BAND = 0.01
@@ -53,6 +54,8 @@ def step_response(time, current, starts):
     had settled at before the edge, as a share of that value. The recovery
     is the time from the start of the edge until the current stays within 1%
     of the value it settles at before the next edge or the end of the record.
+    A current that is still outside that band when the interval ends gets the
+    whole interval as its recovery, a lower bound that is reported as such.
     """
     results = []
     for index, start in enumerate(starts):
@@ -65,7 +68,12 @@ def step_response(time, current, starts):
         span = (time >= start) & (time < stop)
         departure = float(np.max(np.abs(current[span] - settled))) / settled * 100.0
         keep = time < stop
-        recovery = settle_time(time[keep], current[keep], start, band=RECOVERY_BAND, final_window=SETTLED_WINDOW)
+        try:
+            recovery = settle_time(time[keep], current[keep], start, band=RECOVERY_BAND, final_window=SETTLED_WINDOW)
+        except NotSettled:
+            recovery = stop - start
+            print(f"edge at {start * 1e6:.2f} us: not back within 1% before {stop * 1e6:.2f} us, "
+                  f"so the recovery is at least {recovery * 1e6:.2f} us", file=sys.stderr)
         results.append((departure, recovery))
     return results
 

@@ -183,6 +183,18 @@ def test_supply_step_finds_both_edges():
     assert results[1][0] == pytest.approx(8.0, abs=0.05)
 
 
+def test_supply_step_recovery_is_the_whole_interval_when_never_back():
+    # the current leaves by 20% after the first edge and drifts back too slowly
+    time = np.linspace(0, 40e-6, 4001)
+    starts = [20e-6, 30e-6]
+    current = np.full_like(time, 40e-6)
+    after = (time > 20e-6) & (time < 30e-6)
+    current[after] *= 0.8 + 0.1 * (time[after] - 20e-6) / 10e-6
+    results = supply_step.step_response(time, current, starts)
+    assert results[0][0] == pytest.approx(20.0, abs=0.05)
+    assert results[0][1] == pytest.approx(10e-6)
+
+
 def test_supply_step_refuses_a_steady_supply():
     time = np.linspace(0, 40e-6, 401)
     with pytest.raises(core.MeasureError, match="moves by only"):
