@@ -71,3 +71,20 @@ Case c of the VDDL bench, where VDDL is lost and the reference powers down, had 
 ## Supply-step measurement repeated its first edge
 
 The first version of measure/supply_step.py never returned on the test records. After finding the supply's falling edge it searched again from the crossing itself, found the same crossing, and appended it without end. The search now starts at the first sample after each crossing and alternates the edge direction. A test reads both edges of a two-edge record.
+
+## Reference layout
+
+The reference is drawn by layout/reference.py from the kit's PCells. These failures came up while drawing it (kit DRC and signoff's LVS).
+
+- A `raise SystemExit("message")` in a `klayout -zz -r` script exits silently with status 0, so a refused device table looked like a finished layout. The script raises an ordinary exception instead, which KLayout prints and exits 1 on.
+- A size helper took micrometres where it expected metres and asked the PCell for a device 5e6 um wide, and the kernel stopped KLayout for lack of memory. The helper now takes micrometres.
+- The first DRC found 712 cont_drw_Offgrid errors from gate contacts placed along the poly bars. Every coordinate snaps to the 5 nm grid and every PCell origin to 10 nm.
+- NW.e1: the N-well reached only 0.5 um past the tie's active against 0.62 um. The margin is 1 um.
+- TM1.a: the TopMetal1 tab to the capacitor's top plate stood 0.05 um past the plate edge and left a notch under the 1.64 um minimum width. The tab is 2 um wide and flush with the plate.
+- The reference bench read 0 uA because `meas ... iref` shadowed the node iref. The measures were renamed.
+- The first interleave of the resistor strings put the two R2 centroids at slots 25.74 and 26.26 instead of 26. The script now refuses any string whose centroid is off the centre.
+- Magic's extraction drops the HBTs' selft=0, which turned self-heating back on in every bench with the extracted reference (ngspice warned that the temperature limiting function received NaN). `make layout` writes build/pex/reference.spice with the schematic's HBT parameters restored (layout/hbt_parameters.py), and both configurations simulate that netlist.
+
+## Macro bench lost to a time reversal in d_cosim
+
+Without the reference's estimated wire loads, the macro bench at typ was thrown away by signoff because ngspice printed `Error: time reversal (...) in Icarus Shim VPI` at about 7.003 us. The shim stops when ngspice asks for a time earlier than the one Icarus has reached, which happens when an analog step is rejected and retried. The sequencer's time precision is now 1 ns instead of 1 ps, so such a retry stays inside one Icarus time step.
