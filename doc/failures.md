@@ -64,9 +64,9 @@ With the compensation on o1, the loop bench first read 36.7 degrees of phase mar
 
 ## HBT stall at a control edge and at power-down
 
-The output bench at code 0 stopped with 'timestep too small' in the reference's area-1 npn13G2 at 22.0049 us, 4.9 ns into the phase request edge, at ff MOS with wcs passives and HBTs, 2.8 V, -20 C and VDDL 1.08 V (schematic of commit 2b97b22). The same deck with VDDL at 1.2 or 1.32 V ran through. Saving the branch nodes showed that the area-1 node moved by only 1.4 uV before the stop, so no large disturbance reached it. The deck ran to the end with 100 fF on each branch node, and also with the absolute current tolerance lowered from 1 pA to 1e-14 A at the same run time (15.8 s). Both branch nodes now carry a cap_cmim of about 100 fF, and the project's options set abstol=1e-14.
+The output bench at code 0 stopped with 'timestep too small' in the reference's area-1 npn13G2 at 22.0049 us, 4.9 ns into the phase request edge, at ff MOS with wcs passives and HBTs, 2.8 V, -20 C and VDDL 1.08 V (schematic of commit 2b97b22). The same deck with VDDL at 1.2 or 1.32 V ran through. Saving the branch nodes showed that the area-1 node moved by only 1.4 uV before the stop, so no large disturbance reached it. The deck ran to the end with 100 fF on each branch node, and also with the absolute current tolerance lowered from 1 pA to 1e-14 A. Both branch nodes now carry a cap_cmim of about 100 fF (the extracted layout gives them about 140 fF of wiring besides). The lower abstol was tried as a project option and dropped again, since it made the macro bench 15% slower (716 s against 625 s of CPU at typ with the extracted reference) and did not carry the power-down case below.
 
-Case c of the VDDL bench, where VDDL is lost and the reference powers down, had carried the same HBTs through with a 10 ns step limit. Without it, case c stopped at slow (40.571 us) and, with the new abstol, still at ff MOS with wcs passives, 2.8 V and -20 C (40.419 us), both just after pd rose. The unchanged circuit ran through at -10 C. Weaker gate-line pull-ups and branch clamps in power-down each ran through at -20 C, but the weaker pull-ups stopped at -10 C, so the stop is a solver event and no circuit change was kept for it. Trapezoidal integration and first-order gear (maxord=1) both ran through every case tried. Our reading, not proven, is that the variable-step second-order formula loses stability when the step grows quickly after the collapse of a cold HBT's current. The VDDL bench now sets maxord=1 for itself. With it, case c at that crossing took 57 s of CPU instead of stopping after 200 s. First-order integration made the other benches two to three times slower (output bench at typ, 36 s against 14 s), so it stays in the VDDL bench only.
+Case c of the VDDL bench, where VDDL is lost and the reference powers down, had carried the same HBTs through with a 10 ns step limit. Without it, case c stopped at slow (40.571 us) and, with abstol at 1e-14 A, still at ff MOS with wcs passives, 2.8 V and -20 C (40.419 us), both just after pd rose. The unchanged circuit ran through at -10 C. Weaker gate-line pull-ups and branch clamps in power-down each ran through at -20 C, but the weaker pull-ups stopped at -10 C, so the stop is a solver event and no circuit change was kept for it. Trapezoidal integration and first-order gear (maxord=1) both ran through every case tried. Our reading, not proven, is that the variable-step second-order formula loses stability when the step grows quickly after the collapse of a cold HBT's current. The VDDL bench now sets maxord=1 for itself. With it, case c at that crossing took 57 s of CPU instead of stopping after 200 s. First-order integration made the other benches two to three times slower (output bench at typ, 36 s against 14 s), so it stays in the VDDL bench only.
 
 ## Supply-step measurement repeated its first edge
 
