@@ -106,41 +106,68 @@ Xrm87 rs87 vbp vdda vdda sg13_hv_pmos w=0.5u l=5u ng=1
 Xrc87 vreplica rcg3 rs87 vdda sg13_hv_pmos w=0.5u l=1u ng=1
 
 * comparator clock
-Xclk_b_p clk_b comp_clk_h vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 $ drives tail and four resets
+Xclk_b_p clk_b comp_clk_h vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 $ drives the tail and both resets
 Xclk_b_n clk_b comp_clk_h vss  vss  sg13_hv_nmos w=1u l=0.6u ng=1
 
-* latch comparator, evaluates while comp_clk_h is high
-* The tail is a long device that limits the evaluation current to a few uA. It keeps the input
-* pair near weak inversion, so the pair's gain divides the offset of the latch behind it.
-Xtail      tail     clk_b    vdda     vdda sg13_hv_pmos w=0.5u l=10u ng=1 $ about 5 uA at full gate drive
-Xin_s      node_s   vsense   tail     vdda sg13_hv_pmos w=16u l=2.5u ng=4 $ 40 um2, about 0.7 mV sigma for the pair alone
-Xin_r      node_r   vreplica tail     vdda sg13_hv_pmos w=16u l=2.5u ng=4 $ 40 um2, about 0.7 mV sigma for the pair alone
-Xcross_s   latch_s  latch_r  node_s   vdda sg13_hv_pmos w=4u l=4u ng=1 $ 16 um2, divided by the input pair gain
-Xcross_r   latch_r  latch_s  node_r   vdda sg13_hv_pmos w=4u l=4u ng=1 $ 16 um2, divided by the input pair gain
-Xlatch_s   latch_s  latch_r  vss      vss  sg13_hv_nmos w=4u l=4u ng=1 $ 16 um2, divided by the input pair gain
-Xlatch_r   latch_r  latch_s  vss      vss  sg13_hv_nmos w=4u l=4u ng=1 $ 16 um2, divided by the input pair gain
-Xreset_ns  node_s   clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
-Xreset_nr  node_r   clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
-Xreset_ls  latch_s  clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
-Xreset_lr  latch_r  clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+* preamplifier, integrates while comp_clk_h is high
+* The tail is cut as soon as the latch has decided, so the pair's source and drains stop
+* well below VDDA and the pair's channel charge is not pumped into the inputs every cycle.
+* The long current-limiting device has its gate tied and sits next to VDDA. With its large
+* gate on the clock it lifted a floating node 1 V above VDDA at every reset.
+Xtail      tail_s   vss      vdda     vdda sg13_hv_pmos w=0.5u l=20u ng=1 $ about 3 uA, pair near weak inversion
+Xtail_cut  tail_m   decided  tail_s   vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 $ switch, off once either output falls
+Xtail_clk  tail     clk_b    tail_m   vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 $ switch, on while evaluating
+Xin_s      int_s    vsense   tail     vdda sg13_hv_pmos w=40u l=5u ng=8 $ 200 um2, 0.45 mV sigma for the pair
+Xin_r      int_r    vreplica tail     vdda sg13_hv_pmos w=40u l=5u ng=8 $ 200 um2, 0.45 mV sigma for the pair
+Xreset_s   int_s    clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1 $ holds the integration node at ground
+Xreset_r   int_r    clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1 $ holds the integration node at ground
 
-* flag latch, set when the sense input is the lower
-Xflag_p1   flag_m   latch_r  vdda     vdda sg13_hv_pmos w=1u l=0.5u ng=1
+* latch, precharged high, decides when an integration node passes the NMOS threshold
+* The integration nodes switch the latch's feet at about 0.6 V, below the pair's common source,
+* so the pair is still in saturation and amplifying when the latch acts.
+Xfoot_s    foot_s   int_s    vss      vss  sg13_hv_nmos w=5u l=4u ng=1 $ 20 um2, its threshold offset is divided by the preamplifier gain
+Xfoot_r    foot_r   int_r    vss      vss  sg13_hv_nmos w=5u l=4u ng=1 $ 20 um2, its threshold offset is divided by the preamplifier gain
+Xlatch_s   out_s    out_r    foot_s   vss  sg13_hv_nmos w=2u l=2u ng=1 $ 4 um2, fully on until regeneration starts
+Xlatch_r   out_r    out_s    foot_r   vss  sg13_hv_nmos w=2u l=2u ng=1 $ 4 um2, fully on until regeneration starts
+Xcross_s   out_s    out_r    vdda     vdda sg13_hv_pmos w=2u l=2u ng=1 $ 4 um2, off until an output has fallen by a threshold
+Xcross_r   out_r    out_s    vdda     vdda sg13_hv_pmos w=2u l=2u ng=1 $ 4 um2, off until an output has fallen by a threshold
+Xpre_s     out_s    comp_clk_h vdda   vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ precharge, off while evaluating
+Xpre_r     out_r    comp_clk_h vdda   vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ precharge, off while evaluating
+
+* tail cut, high once either output has fallen
+Xdec_p_s   decided  out_s    vdda     vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+Xdec_p_r   decided  out_r    vdda     vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+Xdec_n_s   decided  out_s    dec_m    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+Xdec_n_r   dec_m    out_r    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+* output buffers
+* Both latch outputs see the same load whatever the flag holds. The flag latch's own gates
+* on the outputs made the comparator remember its last decision by about 2 mV.
+Xbuf_p_s   set      out_s    vdda     vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+Xbuf_n_s   set      out_s    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+Xbuf_p_r   clear    out_r    vdda     vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+Xbuf_n_r   clear    out_r    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+* flag latch of two NOR gates, set when out_s falls, which is when the sense input is the lower
+Xflag_p1   flag_m   clear    vdda     vdda sg13_hv_pmos w=1u l=0.5u ng=1
 Xflag_p2   flag_h   flag_h_b flag_m   vdda sg13_hv_pmos w=1u l=0.5u ng=1
-Xflag_n1   flag_h   latch_r  vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+Xflag_n1   flag_h   clear    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 Xflag_n2   flag_h   flag_h_b vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
-Xflag_b_p1 flag_b_m latch_s  vdda     vdda sg13_hv_pmos w=1u l=0.5u ng=1
+Xflag_b_p1 flag_b_m set      vdda     vdda sg13_hv_pmos w=1u l=0.5u ng=1
 Xflag_b_p2 flag_h_b flag_h   flag_b_m vdda sg13_hv_pmos w=1u l=0.5u ng=1
-Xflag_b_n1 flag_h_b latch_s  vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+Xflag_b_n1 flag_h_b set      vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 Xflag_b_n2 flag_h_b flag_h   vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * estimated wire loads
-Cw_node_s  node_s  vss 3f
-Cw_node_r  node_r  vss 3f
-Cw_latch_s latch_s vss 5f
-Cw_latch_r latch_r vss 5f
+Cw_int_s   int_s   vss 3f
+Cw_int_r   int_r   vss 3f
+Cw_out_s   out_s   vss 5f
+Cw_out_r   out_r   vss 5f
+Cw_set     set     vss 3f
+Cw_clear   clear   vss 3f
 Cw_flag_h  flag_h  vss 5f
 Cw_tail    tail    vss 5f
+Cw_decided decided vss 3f
 Cw_clk_b   clk_b   vss 10f
 
 .ends adaptor
