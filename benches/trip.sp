@@ -3,25 +3,29 @@ gopstimbias adaptor trip: code-10 current in compliance, then the load raised un
 
 .param code=10
 .param tpd=2u
-.param tphase=22u
-.param trise=30u
-.param fast_rate=1meg
-.param medium_rate=50k
-.param slow_rate=3k
+.param tphase=10u
+.param trise=18u
+.param tfast=2u
+.param start_share=0.975
+.param end_share=0.845
+.param slope=2k
+.param fast_rate=2meg
+.param tstop=85u
 
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}
 
 * control pins through the driver's source resistance
+* The active macro has no operating point that ngspice finds unaided, so the run wakes it up,
+* with the comparator clock stopped until 3.5 us before the load rises. The phase request
+* rises in 100 ns, since a 10 ns edge stalled code-0 mismatch samples at the switch-on.
 Vpd      pd_src      0 pwl(0 {vdd_logic} {tpd} {vdd_logic} {tpd+10n} 0)
 Rpd      pd_src      pd 1k
-* A 10 ns edge here stalled two code-0 mismatch samples at the switch-on with 'timestep too small',
-* so the phase request rises in 100 ns. The trip is read tens of us later.
 Vphase_a phase_a_src 0 pwl(0 0 {tphase} 0 {tphase+100n} {vdd_logic})
 Rphase_a phase_a_src phase_a 1k
 Rphase_b phase_b 0 1k
-Vclk     clk_free    0 pulse(0 {vdd_logic} {trise-3u} 5n 5n 495n 1u)
+Vclk     clk_free    0 pulse(0 {vdd_logic} {trise-3.5u} 5n 5n 495n 1u)
 Bclk     clk_src     0 V={v(clk_free)*(1-v(tripped))}
 Rclk     clk_src     comp_clk 1k
 
@@ -35,17 +39,19 @@ Rcode2 code2_src code2 1k
 Rcode1 code1_src code1 1k
 Rcode0 code0_src code0 1k
 
-* load rise
-* The series voltage climbs fast until the current has fallen 1.5%, slower down to 95.5%,
-* then slowly enough that the current falls about 0.15% per comparator cycle through the trip.
-* The thresholds are relative to the current held just before the rise.
+* current held just before the load rises
 Vraise raising 0 pwl(0 0 {trise} 0 {trise+1n} 1)
 Bhold  0 iload_hold I={(1-v(raising))*(i(Vmeter)*1e4-v(iload_hold))*1u}
 Chold  iload_hold 0 1p
 Rhold  iload_hold 0 1T
 Brel   rel 0 V={i(Vmeter)*1e4/max(v(iload_hold), 1e-3)}
-Bramp  0 ramp I={1n*v(raising)*(slow_rate + (medium_rate-slow_rate)*0.5*(1+tanh((v(rel)-0.955)/0.002))
-+ + (fast_rate-medium_rate)*0.5*(1+tanh((v(rel)-0.985)/0.002)))}
+
+* load rise
+* The series voltage follows a target share of the held current: 97.5% for the first 2 us,
+* reached at full rate, then down by 0.2% per comparator cycle. The rate falls smoothly to zero
+* as the current reaches the target, so the servo never overshoots.
+Vtarget target 0 pwl(0 {start_share} {trise+tfast} {start_share} {tstop} {end_share})
+Bramp  0 ramp I={1n*v(raising)*fast_rate*0.5*(1+tanh((v(rel)-v(target))/0.002))}
 Cramp  ramp 0 1n
 Rramp  ramp 0 100G
 
@@ -68,7 +74,7 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 .control
 set num_threads=1
 save i(Vmeter) v(flag) v(xdut.xadaptor.vsense) v(xdut.xadaptor.vreplica) v(raising)
-tran 20n 110u
+tran 20n 85u
 
 set wr_singlescale
 set wr_vecnames
