@@ -12,20 +12,25 @@ gopstimbias adaptor trip: code-10 current in compliance, then the load raised un
 .param fast_rate=2meg
 .param tstop=85u
 
+* solver
+* KLU in place of Sparse, since Sparse's factorisation took 60% of a slow-corner run and
+* this transient-only deck has no .noise, the analysis that KLU breaks.
+.option klu
+
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}
 
 * control pins through the driver's source resistance
 * The active macro has no operating point that ngspice finds unaided, so the run wakes it up,
-* with the comparator clock stopped until 3.5 us before the load rises. The phase request
+* with the comparator clock stopped until 1.5 us before the load rises. The phase request
 * rises in 100 ns, since a 10 ns edge stalled code-0 mismatch samples at the switch-on.
 Vpd      pd_src      0 pwl(0 {vdd_logic} {tpd} {vdd_logic} {tpd+10n} 0)
 Rpd      pd_src      pd 1k
 Vphase_a phase_a_src 0 pwl(0 0 {tphase} 0 {tphase+100n} {vdd_logic})
 Rphase_a phase_a_src phase_a 1k
 Rphase_b phase_b 0 1k
-Vclk     clk_free    0 pulse(0 {vdd_logic} {trise-3.5u} 5n 5n 495n 1u)
+Vclk     clk_free    0 pulse(0 {vdd_logic} {trise-1.5u} 5n 5n 495n 1u)
 Bclk     clk_src     0 V={v(clk_free)*(1-v(tripped))}
 Rclk     clk_src     comp_clk 1k
 
