@@ -123,8 +123,8 @@ Xreset_s   int_s    clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1 $ hol
 Xreset_r   int_r    clk_b    vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1 $ holds the integration node at ground
 
 * latch, precharged high, decides when an integration node passes the NMOS threshold
-* The integration nodes switch the latch's feet at about 0.6 V, below the pair's common source,
-* so the pair is still in saturation and amplifying when the latch acts.
+* The latch decides with the integration nodes near 1 V, half a volt below the pair's common
+* source, so the pair is still in saturation and amplifying when the latch acts.
 Xfoot_s    foot_s   int_s    vss      vss  sg13_hv_nmos w=5u l=4u ng=1 $ 20 um2, its threshold offset is divided by the preamplifier gain
 Xfoot_r    foot_r   int_r    vss      vss  sg13_hv_nmos w=5u l=4u ng=1 $ 20 um2, its threshold offset is divided by the preamplifier gain
 Xlatch_s   out_s    out_r    foot_s   vss  sg13_hv_nmos w=2u l=2u ng=1 $ 4 um2, fully on until regeneration starts
