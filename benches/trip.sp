@@ -12,6 +12,11 @@ gopstimbias adaptor trip: code-10 current in compliance, then the load raised un
 .param fast_rate=2meg
 .param tstop=85u
 
+* solver
+* KLU in place of Sparse, since Sparse's factorisation took 60% of a slow-corner run and
+* this transient-only deck has no .noise, the analysis that KLU breaks.
+.option klu
+
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}
