@@ -8,9 +8,8 @@ gopstimbias adaptor trip: code-10 current in compliance, then the load raised un
 .param tfast=2u
 .param start_share=0.975
 .param end_share=0.845
-.param slope=2k
 .param fast_rate=2meg
-.param tstop=85u
+.param tstop=52.5u
 
 * solver
 * KLU in place of Sparse, since Sparse's factorisation took 60% of a slow-corner run and
@@ -53,7 +52,7 @@ Brel   rel 0 V={i(Vmeter)*1e4/max(v(iload_hold), 1e-3)}
 
 * load rise
 * The series voltage follows a target share of the held current: 97.5% for the first 2 us,
-* reached at full rate, then down by 0.2% per comparator cycle. The rate falls smoothly to zero
+* reached at full rate, then down by 0.4% per comparator cycle. The rate falls smoothly to zero
 * as the current reaches the target, so the servo never overshoots.
 Vtarget target 0 pwl(0 {start_share} {trise+tfast} {start_share} {tstop} {end_share})
 Bramp  0 ramp I={1n*v(raising)*fast_rate*0.5*(1+tanh((v(rel)-v(target))/0.002))}
@@ -79,7 +78,7 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 .control
 set num_threads=1
 save i(Vmeter) v(flag) v(xdut.xadaptor.vsense) v(xdut.xadaptor.vreplica) v(raising)
-tran 20n 85u
+tran 20n 56u
 
 set wr_singlescale
 set wr_vecnames

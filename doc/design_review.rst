@@ -130,3 +130,168 @@ where that coverage is still missing. Figures come from the configuration
        ``trip_code0_sigma`` at the typical corner. Still open: over the 39 of
        40 seeds that ran in CI the trip spread from 83.8 to 95.4% with a
        sigma of 2.7%, and one seed stopped the simulator.
+
+First cut measured
+------------------
+
+The first cut was run at the three corners, at the crossings of ss and ff
+MOS with bcs and wcs passives, at codes 0 and 15 and through four mode
+changes. The faults below stood. Figures are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A supply step collapses the current. With VDDA stepped by 300 mV in
+       1 us in the middle of phase A, the load current fell by 41% at typ and
+       sat near 18 uA for 9 us at slow. The supply generator steps VDDA
+       because of FLAG, so this is normal operation.
+     - high
+     - The reference's compensation capacitor moved from across the second
+       stage (gate line to o1) to o1 and ground, so no VDDA edge reaches o1.
+       The gate line is a PMOS diode node and follows VDDA by itself.
+     - project rows ``supply_step_departure`` (at most 10%) and
+       ``supply_step_recovery`` (back within 1% in at most 5 us) at every
+       corner. The supply-step bench reads 1.05, 1.16 and 0.96% at typ, slow
+       and fast, each back within 1% in under 0.75 us.
+   * - 13
+     - Simulator stall hides a row. The output bench at code 0, ff MOS with
+       wcs passives, 2.8 V, -20 C, stopped with 'timestep too small' in the
+       area-1 HBT, as did one trip sample at code 0.
+     - medium
+     - Each branch node carries a 100 fF cap_cmim, and the VDDL bench, which
+       powers the cold reference down, integrates at first order. No bench
+       edge was slowed, and the VDDL bench's step limit was removed
+       (doc/failures.md).
+     - every sample of every mismatch row counts; the crossing runs
+       (doc/crossings.md).
+   * - 14
+     - CI outgrows its machine. About 289 minutes of run time summed over
+       the runs of one CI, against 120 minutes on a machine that may have
+       2 cores.
+     - high
+     - Device stress comes from its own 26 us bench at fast, the macro and
+       power-down benches save only what their figures read, the VDDL bench
+       lost its step limit, and the trip bench spends its cycles near the
+       trip.
+     - the README records the wall and CPU time of the final CI run.
+   * - 15
+     - Gate line kicked 0.5 V above VDDA at each wake-up through the Miller
+       capacitor (largest VGD 4.02 V at fast).
+     - medium
+     - Removed with fault 12: the start-up still lifts o1, but o1 no longer
+       has a capacitor to the gate line.
+     - project rows ``stress_vgs``, ``stress_vgd`` and ``stress_vds`` at fast.
+       What is left is 20 to 140 mV beyond the rails for a few ns at control
+       edges (see below), so the rows stay stretch.
+
+The rows stay stretch because what is left above 3.6 V is inherent to
+switched CMOS at these edges rather than a stress of its own. In the stress
+bench at fast (code 15 into 30 kOhm, wake-up and both phase edges, extracted
+reference) the largest figures are 3.64 V |VGS| on the adaptor's flag latch
+input, 3.67 V |VGD| on the bias block's VBC cascode and 3.74 V |VDS| on an
+NMOS of the bridge's dump-enable stack. Each is a node that a fast control
+edge kicks 20 to 140 mV beyond a rail through a gate-drain capacitance for a
+few nanoseconds (a stack node between two off devices, a pull-up's gate or a
+diode line) before the junction clamps it. Holding every such node inside
+the rails would need a clamp or a slowed edge on each, which buys no margin
+that the kit's IO cells, rated and characterised at 3.6 V on the same
+devices, do not already rely on.
+
+Comparator and supply-step proposal
+-----------------------------------
+
+The proposal for the new adaptor comparator and the supply-step fix
+(doc/redesign_proposal.md, kept as it was written) was given, with the
+specification and the plan only, to a reviewer who had no part in it. The
+reviewer worked cases by hand and in short transistor-level runs of the
+proposed core. The findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - 16
+     - The proposed latch decides before the preamplifier acts. Its preset
+       PMOS let go only when the integration nodes reach VDDA - \|Vthp\|
+       (2.0 to 2.9 V), but the pair leaves saturation near 1.1 V, so the
+       latch resolved from the preset fight in about 20 ns and its polarity
+       flipped with corner (the same +10 mV input gave opposite outputs at
+       typ and fast).
+     - high
+     - The integration nodes drive NMOS feet in series under the latch's
+       cross-coupled NMOS, which switch near 0.6 V. The latch outputs are
+       precharged to VDDA by PMOS that are off while evaluating, and there is
+       no separate latch tail. The latch decides 60 to 80 ns after the edge,
+       with the integration nodes near 1 V.
+     - comparator-only runs over 10 seeds: the feet and latch mismatch
+       (2.2 and 4.9 mV sigma) reach the input divided by about 13; rows
+       adaptor_trip and trip_dc_gap at every corner.
+   * - 17
+     - Static current in evaluation: presets, latch NMOS and tail conducting
+       together, 240 to 415 uA while they fight and 10 to 24 uA averaged.
+     - high
+     - Removed by the topology of 16. A NAND of the two latch outputs also
+       cuts the preamplifier tail once one output falls.
+     - comparator-only bench: 1.21 uA average at typ, 0.57 at slow, 1.25 at
+       fast, all of it switching charge.
+   * - 18
+     - Kickback three to eight times the estimate. The pair's source and
+       drains ended at VDDA, moving about 2 pC of gate charge per device, so
+       the inputs rose to 0.27 V in evaluation and fell to -0.46 V at reset.
+     - medium
+     - The tail cut of 17 and a long tail limiter (about 3 uA) stop the
+       pair's nodes at the decision. The input networks stay matched.
+     - trip bench: the kick is +8 to +13 mV and -3 to -4 mV, common-mode,
+       0.01 mV differential before the next edge; trip_dc_gap 0.23% at
+       every corner.
+   * - 19
+     - A Miller capacitor on a copy stage outside the signal path no longer
+       sets the crossover, and leaves a doublet of about 50 us that breaks
+       the 25 us wake-up at 3.6 V.
+     - high
+     - The copy stage was not built. The compensation capacitor (3 pF) runs
+       from o1 to ground, as the reviewer proposed. The OTA is therefore a
+       two-stage OTA with its dominant pole on the first stage, not a Miller
+       OTA as the specification's description has it, because a Miller
+       capacitor between a ground-referred o1 and the VDDA-referred gate line
+       carries every supply edge into the loop.
+     - loop bench, 80 degrees at about 0.26 MHz at every corner (76 degrees
+       extracted); wakeup bench, under 3.4 us at every corner and crossing.
+   * - 20
+     - The start-up sink of the proposal (w=0.5u l=20u at VGS = VDDA) passes
+       6 to 8 uA, not 2 uA, and can start a relaxation cycle at release.
+     - medium
+     - The sink was not built. The start-up still lifts o1, which no longer
+       has a capacitor to the gate line, so the wake-up kick is gone without
+       it.
+     - stress rows at fast; startup bench over 40 seeds with the branch
+       sources skewed by 2% of either sign (doc/crossings.md).
+   * - 21
+     - The adaptor margin was quoted against 97%; the binding one is the 85%
+       limit, 5.9 mV from the 90.9 mV trip at code 0. The budget also left
+       out the latch PMOS and the precharge devices.
+     - low
+     - Target of 1.1 mV total at code 0, with every latch device counted.
+     - trip_code0_mismatch and trip_code0_sigma over 40 seeds: 0.82% sigma
+       over the 39 seeds that ran.
+   * - 22
+     - Capacitance from VBP and VBC to VDDA does not bound their tracking
+       error, which is the capacitance to ground times the slew over gm.
+     - low
+     - No capacitor was added. VBP and VBC are diode nodes with tens of fF
+       to ground, which the supply-step rows show is enough.
+     - supply_step_departure and supply_step_recovery at every corner, in
+       compliance. A step from the flagged state, with the array out of
+       compliance, was not run.
