@@ -88,3 +88,16 @@ The reference is drawn by layout/reference.py from the kit's PCells. These failu
 ## Macro bench lost to a time reversal in d_cosim
 
 Without the reference's estimated wire loads, the macro bench at typ was thrown away by signoff because ngspice printed `Error: time reversal (...) in Icarus Shim VPI` at about 7.003 us. The shim stops when ngspice asks for a time earlier than the one Icarus has reached, which happens when an analog step is rejected and retried. The sequencer's time precision is now 1 ns instead of 1 ps, so such a retry stays inside one Icarus time step.
+
+## Double-tail comparator
+
+The adaptor's comparator was rebuilt as a double-tail comparator (doc/design_review.rst, faults 16 to 18). These came up on the way, in the trip bench and a comparator-only bench (schematic).
+
+- The comparator set the flag at +1.9 mV and cleared it at -1.5 mV, so trip_dc_gap read 1.36% at typ. The flag latch's gates loaded the two latch outputs differently depending on the flag's state, which is the likely cause. The outputs now drive identical buffer inverters with a NOR latch behind them, and the hysteresis is +0.18 and +0.03 mV. The tail was reordered at the same time, so the cause is not isolated.
+- With its gate on the clock, the long tail device coupled its gate charge onto the floating node below it and lifted that node 1 V above VDDA at every reset, and the comparator-only bench stalled. The long device now has its gate tied to ground and sits next to VDDA, with short clock and cut switches below it.
+- A tail of w=1u l=6u gave about 20 uA, so the pair ran in strong inversion and the integration nodes rose to 1.58 V before the latch acted. The tail is w=0.5u l=20u, about 3 uA.
+- The macro's operating point does not converge with pd low, even with phase A off, and a power-down operating point with VDDA up failed for code-0 seed 15, so the trip bench keeps its short wake-up from a supply ramp.
+- A maximum step of 100 ns stalled the trip bench at slow (reference HBT) and at fast (comp_clk) at clock breakpoints that followed a 75 ns step. It is back at 20 ns.
+- At slow, the sparse solver spent 24 of 40 s factorising in a wake-up-only run. The trip bench solves with KLU, which cut a slow sample from 405 to 100 s with the same figures (code-0 seed 6 read 89.5817% either way). The bench has no .noise analysis, which KLU would break.
+- Code-0 seed 15 stopped with 'timestep too small' in the reference's area-1 HBT 0.18 us into the supply ramp (VDDA 0.6 V), with KLU and with the sparse solver, on the schematic reference. With the extracted reference the same seed runs through the ramp with gear, trapezoidal, first-order gear, gmin 1e-10 and the sparse solver alike. The cause was not found.
+- A relative tolerance of 1e-3 in the trip bench stopped the run at comp_clk with 'timestep too small', so the bench keeps 1e-4.
