@@ -11,7 +11,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
               |                                                        |
   reference --IREF 5 uA--> bias --VBP, VBC--> output_array --OUT--> h_bridge --E1, E2--> electrodes
   (dVBE/R + VBE/R,            |                                |        |                 10-30 kOhm
-   Miller OTA, start-up)      +--VBP, VBC--> adaptor            |       RET
+   two-stage OTA, start-up)   +--VBP, VBC--> adaptor            |       RET
                                              1/11 replica, Rrep |        |
                                              Rsense <-----------+--------+
                                              latch comparator --FLAG-->
@@ -23,7 +23,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 
 | block | file | function |
 |---|---|---|
-| reference | ip/reference.spice | summing reference, two-stage Miller OTA, start-up and power-down, 5 uA out |
+| reference | ip/reference.spice, layout/reference.py | summing reference, two-stage OTA, start-up and power-down, 5 uA out; drawn in KLayout |
 | bias | ip/bias.spice | cascoded mirror making the array's gate voltages VBP and VBC |
 | output_array | ip/output_array.spice | 25 wide-swing cascode units of 2 uA in groups of 10, 1, 2, 4 and 8 |
 | h_bridge | ip/h_bridge.spice | phase switches, electrode grounds and the dump switch |

@@ -99,5 +99,5 @@ The adaptor's comparator was rebuilt as a double-tail comparator (doc/design_rev
 - The macro's operating point does not converge with pd low, even with phase A off, and a power-down operating point with VDDA up failed for code-0 seed 15, so the trip bench keeps its short wake-up from a supply ramp.
 - A maximum step of 100 ns stalled the trip bench at slow (reference HBT) and at fast (comp_clk) at clock breakpoints that followed a 75 ns step. It is back at 20 ns.
 - At slow, the sparse solver spent 24 of 40 s factorising in a wake-up-only run. The trip bench solves with KLU, which cut a slow sample from 405 to 100 s with the same figures (code-0 seed 6 read 89.5817% either way). The bench has no .noise analysis, which KLU would break.
-- Code-0 seed 15 stopped with 'timestep too small' in the reference's area-1 HBT 0.18 us into the supply ramp (VDDA 0.6 V), with KLU and with the sparse solver, on the schematic reference. With the extracted reference the same seed runs through the ramp with gear, trapezoidal, first-order gear, gmin 1e-10 and the sparse solver alike. The cause was not found.
+- Code-0 seed 15 stopped with 'timestep too small' in the reference's area-1 HBT 0.18 us into the supply ramp (VDDA 0.6 V), with KLU and with the sparse solver, on the schematic reference. With the extracted reference the same seed ran through its first 3 us with gear, trapezoidal, first-order gear, gmin 1e-10 and the sparse solver alike. The cause was not found.
 - A relative tolerance of 1e-3 in the trip bench stopped the run at comp_clk with 'timestep too small', so the bench keeps 1e-4.
