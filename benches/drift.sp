@@ -24,10 +24,12 @@ Rload out 0 25k
 
 .control
 set num_threads=1
-* A 1 TOhm shunt on every node lets each sweep point converge from the last.
+* A 1000 TOhm shunt on every node lets each sweep point converge from the last.
 * Without it ngspice falls back to a transient operating point and can land
-* on the reference's zero state.
-option rshunt=1e12
+* on the reference's zero state. At 1 and 10 TOhm the shunt outweighed the start-up
+* keeper's leakage at some points (ff and -10 C, ss and 0 C at 3.6 V) and itself held the
+* reference at zero.
+option rshunt=1e15
 save v(out)
 
 dc Vdda 3.3 3.3 0.1 temp 27 27 1

@@ -40,6 +40,10 @@ Rload e1 e2 20k
 * a run at 1e-4 to within 0.02%.
 .options reltol=1e-3
 
+* KLU, because the sparse solver spent most of the slow corner's run time factorising. No
+* analysis here is a .noise, which KLU would break.
+.option klu
+
 .control
 set num_threads=1
 save v(vdda) i(Vdda) v(e1) v(e2) v(flag) v(ready) v(phase_a) v(phase_b)

@@ -41,6 +41,10 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 * every vector on the 10 ns output grid, since the whole netlist is saved
 .options interp
 
+* KLU, because the sparse solver spent most of the slow corner's run time factorising. No
+* analysis here is a .noise, which KLU would break.
+.option klu
+
 .control
 set num_threads=1
 save all

@@ -33,6 +33,10 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 * the second-order steps stopped the solver in the area-1 HBT there (ff MOS, wcs passives, -20 C).
 .options maxord=1
 
+* KLU, because the sparse solver spent most of the slow corner's run time factorising. No
+* analysis here is a .noise, which KLU would break.
+.option klu
+
 .control
 set num_threads=1
 save v(vdda) v(vddl) v(e1) v(e2)

@@ -46,8 +46,9 @@ where that coverage is still missing. Figures come from the configuration
        common-mode.
      - project row ``trip_dc_gap``: trip with mismatch off within 1% of the DC
        crossing of the two comparator inputs at every corner, then the
-       40-seed row adaptor_trip_mismatch. Still open at slow, where the
-       input pair's own kick of about 55 mV sets the flag early (3.5%).
+       40-seed row adaptor_trip_mismatch. The first comparator's own kick
+       of about 55 mV left a 3.5% gap at slow; the double-tail comparator
+       reads 0.20% at every corner (faults 16 to 18).
    * - 4
      - Comparator decides on the bridge's switching edge, so RET dips below 91%
        during each phase start and FLAG is set for a whole cycle twice a
@@ -127,9 +128,9 @@ where that coverage is still missing. Figures come from the configuration
        sigma below about 1.4 mV after the 2 mV systematic part. The trip at
        code 0 is recorded over the same 40 seeds.
      - project rows ``trip_code0_mismatch`` (every seed inside 85 to 97%) and
-       ``trip_code0_sigma`` at the typical corner. Still open: over the 39 of
-       40 seeds that ran in CI the trip spread from 83.8 to 95.4% with a
-       sigma of 2.7%, and one seed stopped the simulator.
+       ``trip_code0_sigma`` at the typical corner. The first comparator
+       spread from 83.8 to 95.4% (sigma 2.7%) and lost a seed; the
+       double-tail comparator is below (faults 16 to 21).
 
 First cut measured
 ------------------
@@ -284,8 +285,9 @@ proposed core. The findings and what was done about them:
        out the latch PMOS and the precharge devices.
      - low
      - Target of 1.1 mV total at code 0, with every latch device counted.
-     - trip_code0_mismatch and trip_code0_sigma over 40 seeds: 0.82% sigma
-       over the 39 seeds that ran.
+     - trip_code0_mismatch and trip_code0_sigma over 40 seeds: all 40 ran,
+       88.95 to 92.17%, sigma 0.67% (local sign-off run of commit 7a539b6,
+       extracted reference).
    * - 22
      - Capacitance from VBP and VBC to VDDA does not bound their tracking
        error, which is the capacitance to ground times the slew over gm.

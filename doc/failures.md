@@ -101,3 +101,11 @@ The adaptor's comparator was rebuilt as a double-tail comparator (doc/design_rev
 - At slow, the sparse solver spent 24 of 40 s factorising in a wake-up-only run. The trip bench solves with KLU, which cut a slow sample from 405 to 100 s with the same figures (code-0 seed 6 read 89.5817% either way). The bench has no .noise analysis, which KLU would break.
 - Code-0 seed 15 stopped with 'timestep too small' in the reference's area-1 HBT 0.18 us into the supply ramp (VDDA 0.6 V), with KLU and with the sparse solver, on the schematic reference. With the extracted reference the same seed ran through its first 3 us with gear, trapezoidal, first-order gear, gmin 1e-10 and the sparse solver alike. The cause was not found.
 - A relative tolerance of 1e-3 in the trip bench stopped the run at comp_clk with 'timestep too small', so the bench keeps 1e-4.
+
+## Drift sweep held at zero by its own shunt
+
+With the extracted reference, the first full sign-off run read current_drift at 99.99% at fast (drift bench). At -10 C every supply point of the sweep sat near 6 nA. The bench sets a shunt on every node so that each sweep point converges from the last, and at 1 TOhm that shunt draws a few pA from the start-up's det node, more than the keeper's leakage there, so it pulled det low, removed the start-up and held the reference in its zero state. With 10 TOhm the same happened at ss MOS with bcs passives, 3.6 V and 0 C. At 1000 TOhm every corner and crossing sweeps cleanly (0.25 to 0.34%). The real circuit has no such path: the only pull-down on det is the detector HBT, whose base sits at ground in the zero state.
+
+## Macro bench slow at the slow corner
+
+The macro bench took more than 20 minutes of CPU at slow in that run, against about 10 at typ, and set the wall time of the whole run. As in the trip bench, the sparse solver's factorisation took most of it. With KLU the macro at slow took 428 s and at typ 443 s, with the same phase currents, flag pulses and ready time. The macro, VDDL and stress benches now solve with KLU as well.
