@@ -77,7 +77,7 @@ The first version of measure/supply_step.py never returned on the test records. 
 The reference is drawn by layout/reference.py from the kit's PCells. These failures came up while drawing it (kit DRC and signoff's LVS).
 
 - A `raise SystemExit("message")` in a `klayout -zz -r` script exits silently with status 0, so a refused device table looked like a finished layout. The script raises an ordinary exception instead, which KLayout prints and exits 1 on.
-- A size helper took micrometres where it expected metres and asked the PCell for a device 5e6 um wide, and the kernel stopped KLayout for lack of memory. The helper now takes micrometres.
+- A size function took micrometres where it expected metres and asked the PCell for a device 5e6 um wide, and the kernel stopped KLayout for lack of memory. The function now takes micrometres.
 - The first DRC found 712 cont_drw_Offgrid errors from gate contacts placed along the poly bars. Every coordinate snaps to the 5 nm grid and every PCell origin to 10 nm.
 - NW.e1: the N-well reached only 0.5 um past the tie's active against 0.62 um. The margin is 1 um.
 - TM1.a: the TopMetal1 tab to the capacitor's top plate stood 0.05 um past the plate edge and left a notch under the 1.64 um minimum width. The tab is 2 um wide and flush with the plate.
