@@ -35,7 +35,46 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 
 ## Results
 
-The figures of every row come from the CI run, and are entered here once that run has finished.
+| row | figure | limit | typ | slow | fast | unit | status |
+|---|---|---|---|---|---|---|---|
+| output_current | output.iout_ua | min 34, max 46 | 39.45 | 35.93 | 43.66 | uA | met |
+| current_drift | drift.drift_pct | max 5 | 0.2861 | 0.34 | 0.2546 | % | met |
+| compliance | compliance.droop_pct at vdd=2.8 | max 3 | 0.00104 | 0.00103 | 0.001215 | % | met |
+| wakeup_time | wakeup.settle_us | max 25 | 2.839 | 3.61 | 2.617 | us | met |
+| startup_fast_ramp | startup.fast_ramp_us | max 25 | 2.817 | 3.021 | 2.138 | us | met |
+| startup_slow_ramp | startup.slow_ramp_us | max 25 | 0 | 0 | 0 | us | met |
+| powerdown_current | powerdown.idd_na | max 100 | 3.218 | 0.2782 | 18.01 | nA | met |
+| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.61 | 90.61 | 90.62 | % | met |
+| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 89.8 to 91.42, sigma 0.422 |  |  | % | met |
+| function_typ | macro.phase_error_pct | max 15 | 1.369 |  |  | % | met |
+| function | macro.phase_error_pct | max 15 | 1.369 | 10.18 | 9.138 | % | met |
+| active_power | macro.active_uw | max 230 | 80.66 |  |  | uW | met |
+| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003666 | 0.001437 | 0.0002488 | % | met (stretch) |
+| reference_loop_stability | loop.phase_margin_deg | min 45 | 76.13 | 76.03 | 76.22 | deg | met |
+| model_agreement | model.error_pct | max 2 | not measured |  |  | % | open, not built |
+| sequencer_bench | sequencer.failures | max 0 | not measured |  |  |  | open, not built |
+| sequencer_reset | sequencer.unknown_outputs | max 0 | not measured |  |  |  | open, not built |
+| sequencer_routing | flow.route_violations | max 0 | not measured |  |  |  | open, not built |
+| sequencer_setup_slack | flow.setup_slack_ns | min 0 | not measured |  |  | ns | open, not built |
+| sequencer_hold_slack | flow.hold_slack_ns | min 0 | not measured |  |  | ns | open, not built |
+| flag_pulses | macro.flag_pulses | max 0 | 0 | 0 | 0 |  | met |
+| vddl_absent | vddl.absent_na | max 1 | 3.08e-08 | 4.651e-08 | 4.435e-07 | nA | met |
+| vddl_late | vddl.late_na | max 1 | 0.002152 | 0.005077 | 0.001437 | nA | met |
+| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07525 | 0 | us | met |
+| vddl_loss_current | vddl.loss_na | max 1 | 1.371e-10 | 8.269e-11 | 4.388e-11 | nA | met |
+| supply_step_departure | supply_step.departure_pct | max 10 | 1.758 | 1.928 | 1.62 | % | met |
+| supply_step_recovery | supply_step.recovery_us | max 5 | 1.803 | 1.884 | 1.063 | us | met |
+| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.2031 | 0.2 | 0.2018 | % | met |
+| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 88.94 to 92.17, sigma 0.67 |  |  | % | met |
+| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.6704 |  |  | % | met |
+| stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
+| stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
+| stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | missed (stretch) |
+| reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.45 | uA | met |
+
+Every figure comes from the CI run of commit b05aeb6 on a clean clone (.ci/run, which ran pytest and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN, with every row met but the six whose parts are not built, and its planted fault caught. `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault). The figures are simulations of the transistor netlists, with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists what is open, in short the real-number model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet, the stress rows and the CI time.
+
+The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
 ## Design notes
 
@@ -56,7 +95,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The wall and CPU time of the CI run are entered here once that run has finished.
+The CI run of commit b05aeb6 on a clean clone took 27 min 49 s of wall time on 8 cores and 195.6 minutes of CPU time (11,706 s user and 33 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME). Both miss their budgets of 25 and 120 minutes, and the open list says so. The trip bench takes most of it, with 83 runs of about 100 s each, since every run spends about 17 comparator cycles of 2.5 s on the whole macro. A 2-core machine would need about 100 minutes for the same run.
 
 Two more targets run outside CI, and doc/crossings.md records what they gave.
 
