@@ -13,7 +13,7 @@ The three corners of the configuration put slow MOS with slow passives at the lo
 | ss_bcs_high_hot | ss | bcs | 3.6 V | 85 C | 1.32 V |
 | ff_wcs_low_cold | ff | wcs | 2.8 V | -20 C | 1.08 V |
 
-The run was `make crossings JOBS=3 CROSSING_BENCHES="output compliance drift wakeup startup loop powerdown supply_step vddl"` on commit 1aa387d, with the trip bench run separately afterwards (below). Compliance always runs at 2.8 V.
+The run was `make crossings JOBS=3 CROSSING_BENCHES="output compliance drift wakeup startup loop powerdown supply_step vddl"` on commit 1aa387d, with the first comparator and the schematic of the reference. The trip bench was left out of that run while the comparator was being rebuilt, and it has not been run at the crossings with the new one. `make crossings` includes it. Compliance always runs at 2.8 V.
 
 | figure | limit | slow_cold_high | fast_hot_low | ss_bcs_high_hot | ff_wcs_low_cold |
 |---|---|---|---|---|---|
