@@ -33,7 +33,7 @@ The run was `make crossings JOBS=3 CROSSING_BENCHES="output compliance drift wak
 | electrode current, VDDL late (nA) | 1 | 0.0050 | 0.0011 | 0.0017 | 0.0031 |
 | VDDL loss to no current (us) | 5 | 0 | 0 | 0 | 0 |
 
-Every row holds at every crossing. Codes 0 and 15 land within 10% of 20 and 50 uA, as code 10 does of 40 uA.
+Every row holds at every crossing. Codes 0 and 15 land within 10% of 20 and 50 uA, as code 10 does of 40 uA. The drift bench was run again at the four crossings with the extracted reference once its sweep shunt had moved to 1000 TOhm (doc/failures.md), and read 0.340, 0.255, 0.259 and 0.337%.
 
 One case stopped the simulator. At ff_wcs_low_cold the VDDL bench's case c (VDDL lost during phase A) stopped with 'timestep too small' in the reference's area-1 HBT at 40.419 us, just after the monitor powered the macro down. doc/failures.md has the search for the cause. The VDDL bench now integrates at first order, and the rerun at that crossing (commit 3561d6d) met all four VDDL rows (VDDL loss to no current 0 us, largest current after the loss 8.0e-11 nA). The case is kept as this record and the make target, not as a row of CI, since a fourth corner would add a third to CI's time.
 
