@@ -31,7 +31,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 # main job: the whole macro at the typical corner, and a plot of its pulse
 macro: setup sequencer layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner typ
-	$(PYTHON) -m measure.plot $(MACRO)/macro.dat build/macro_pulse.png "macro bench, typ (schematic)"
+	$(PYTHON) -m measure.plot $(MACRO)/macro.dat build/macro_pulse.png "macro bench, typ (schematic, reference extracted)"
 	@echo "pulse plot: build/macro_pulse.png"
 
 # tests: measurement tests, then signoff on every configuration
