@@ -6,6 +6,11 @@ gopstimbias compliance: code 10 into 10 kOhm and into 30 kOhm
 .param tpd=2u
 .param tphase=22u
 
+* solver
+* KLU in place of Sparse, since Sparse's factorisation made the slow corner five times as
+* slow as typ; this transient-only deck has no .noise, the analysis that KLU breaks.
+.option klu
+
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}

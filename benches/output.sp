@@ -5,6 +5,11 @@ gopstimbias output current at code 10 into 20 kOhm
 .param tpd=2u
 .param tphase=22u
 
+* solver
+* KLU in place of Sparse, since Sparse's factorisation made the slow corner five times as
+* slow as typ; this transient-only deck has no .noise, the analysis that KLU breaks.
+.option klu
+
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}

@@ -2,6 +2,11 @@ gopstimbias supply current in power-down, sequencer clocked
 .include $ROOT/ip/gopstimbias.spice
 .include $ROOT/benches/sequencer.inc
 
+* solver
+* KLU in place of Sparse, since Sparse's factorisation made the slow corner five times as
+* slow as typ; this transient-only deck has no .noise, the analysis that KLU breaks.
+.option klu
+
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}

@@ -11,6 +11,11 @@ gopstimbias supply step of 300 mV in 1 us, down and back up, in the middle of ph
 * by 300 mV and back, and slow goes up from 2.8 V and back.
 .param vstep={vdd > 3.05 ? -0.3 : 0.3}
 
+* solver
+* KLU in place of Sparse, since Sparse's factorisation made the slow corner five times as
+* slow as typ; this transient-only deck has no .noise, the analysis that KLU breaks.
+.option klu
+
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd} {tdown} {vdd} {tdown+tedge} {vdd+vstep} {tup} {vdd+vstep} {tup+tedge} {vdd})
 Vddl vddl 0 {vdd_logic}

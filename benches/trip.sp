@@ -1,15 +1,14 @@
-gopstimbias adaptor trip: code-10 current in compliance, then the load raised until the flag trips
+gopstimbias adaptor trip: code-10 current in compliance, then the load share searched by halving until the flag trips
 .include $ROOT/ip/gopstimbias.spice
 
 .param code=10
-.param tpd=2u
-.param tphase=10u
-.param trise=18u
-.param tfast=2u
-.param start_share=0.975
-.param end_share=0.845
-.param fast_rate=2meg
-.param tstop=52.5u
+.param tpd=1.5u
+.param trise=13u
+.param tfirst={trise+2.5u}
+.param first_share=0.91
+.param first_step=0.04
+.param slew=5meg
+.param width=0.03
 
 * solver
 * KLU in place of Sparse, since Sparse's factorisation took 60% of a slow-corner run and
@@ -21,16 +20,21 @@ Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}
 
 * control pins through the driver's source resistance
-* The active macro has no operating point that ngspice finds unaided, so the run wakes it up,
-* with the comparator clock stopped until 1.5 us before the load rises. The phase request
-* rises in 100 ns, since a 10 ns edge stalled code-0 mismatch samples at the switch-on.
+* The active macro has no operating point that ngspice finds unaided, so the run wakes it up.
+* The phase A request is high from the start: the bridge holds it off until power-down is
+* released, so the switch-on and the wake-up are one event, and the current has 6.5 us to
+* settle before the reference window. The comparator clock starts 0.5 us before the load
+* rises, so that one decision clears the flag before the rise, and then stops, low, until
+* the first decision of the search: its edges cost most of a run, and no decision is read
+* while the load swings to the first target and settles.
 Vpd      pd_src      0 pwl(0 {vdd_logic} {tpd} {vdd_logic} {tpd+10n} 0)
 Rpd      pd_src      pd 1k
-Vphase_a phase_a_src 0 pwl(0 0 {tphase} 0 {tphase+100n} {vdd_logic})
+Vphase_a phase_a_src 0 {vdd_logic}
 Rphase_a phase_a_src phase_a 1k
 Rphase_b phase_b 0 1k
-Vclk     clk_free    0 pulse(0 {vdd_logic} {trise-1.5u} 5n 5n 495n 1u)
-Bclk     clk_src     0 V={v(clk_free)*(1-v(tripped))}
+Vclk     clk_free    0 pulse(0 {vdd_logic} {trise-0.5u} 5n 5n 495n 1u)
+Vclk_on  clk_on      0 pwl(0 1 {trise+0.2u} 1 {trise+0.201u} 0 {tfirst-0.3u} 0 {tfirst-0.299u} 1)
+Bclk     clk_src     0 V={v(clk_free)*v(clk_on)}
 Rclk     clk_src     comp_clk 1k
 
 * code pins from the code parameter
@@ -44,26 +48,45 @@ Rcode1 code1_src code1 1k
 Rcode0 code0_src code0 1k
 
 * current held just before the load rises
+* The mean over the 5 us before the rise, the same window as the measurement's reference, so
+* that the servo's share and the measured share are the same.
+Vrefwin refwin 0 pwl(0 0 {trise-5u-0.5n} 0 {trise-5u+0.5n} 1 {trise-0.5n} 1 {trise+0.5n} 0)
 Vraise raising 0 pwl(0 0 {trise} 0 {trise+1n} 1)
-Bhold  0 iload_hold I={(1-v(raising))*(i(Vmeter)*1e4-v(iload_hold))*1u}
+Bhold  0 iload_hold I={v(refwin)*i(Vmeter)*1e4*1p/5u}
 Chold  iload_hold 0 1p
 Rhold  iload_hold 0 1T
 Brel   rel 0 V={i(Vmeter)*1e4/max(v(iload_hold), 1e-3)}
 
-* load rise
-* The series voltage follows a target share of the held current: 97.5% for the first 2 us,
-* reached at full rate, then down by 0.4% per comparator cycle. The rate falls smoothly to zero
-* as the current reaches the target, so the servo never overshoots.
-Vtarget target 0 pwl(0 {start_share} {trise+tfast} {start_share} {tstop} {end_share})
-Bramp  0 ramp I={1n*v(raising)*fast_rate*0.5*(1+tanh((v(rel)-v(target))/0.002))}
+* search of the share by halving
+* Decision k is the comparator's at the clock edge tfirst + k us. In the 50 ns from 500 ns after
+* that edge the target share moves by first_step / 2^k, up if the flag is high (the current
+* is short of the trip) and down if it is low. The load servo follows it from 550 to 950 ns
+* and holds still over the 100 ns round each decision, so every decision sees a fixed load.
+* Seven decisions from 91% cover 83.1 to 98.9% and end on a bracket of 0.125%.
+Vsearch searching 0 pwl(0 0 {tfirst-0.45u} 0 {tfirst-0.45u+1n} 1)
+Vupdate update 0 pulse(0 1 {tfirst+500n} 1n 1n 48n 1u)
+Vstep   step   0 pwl(0 {first_step} {tfirst+0.9u} {first_step} {tfirst+1.1u} {first_step/2}
++ {tfirst+1.9u} {first_step/2} {tfirst+2.1u} {first_step/4} {tfirst+2.9u} {first_step/4} {tfirst+3.1u} {first_step/8}
++ {tfirst+3.9u} {first_step/8} {tfirst+4.1u} {first_step/16} {tfirst+4.9u} {first_step/16} {tfirst+5.1u} {first_step/32}
++ {tfirst+5.9u} {first_step/32} {tfirst+6.1u} {first_step/64})
+Bmove  0 moved I={v(searching)*v(update)*tanh((v(flag)-0.5*vdd_logic)/0.05)*v(step)*1p/49n}
+Cmove  moved 0 1p
+Rmove  moved 0 1T
+Btarget target 0 V={first_share+v(moved)}
+Vservo servo 0 pwl(0 0 {trise} 0 {trise+1n} 1 {trise+450n} 1 {trise+451n} 0)
+Vwindow window 0 pulse(0 1 {tfirst-1.45u} 1n 1n 398n 1u)
+
+* load servo
+* The series voltage moves at up to 5 V/us toward the target share, in the 450 ns after the
+* rise and then only inside each window, the first two of which come before the first decision.
+* The load is still over every clock edge. The first decision comes 2 us after the load has
+* swung by some 2 V, which disturbs the shared gate lines and the replica for about a
+* microsecond (a decision 1 us after it read the inputs 1 mV off their settled difference).
+* Inside 3% of the target the rate falls in proportion, which makes the servo a first-order
+* loop of some 10 ns.
+Bramp  0 ramp I={1n*slew*max(v(servo), v(window))*tanh((v(rel)-v(target))/width)}
 Cramp  ramp 0 1n
 Rramp  ramp 0 100G
-
-* clock stopped once the flag has tripped
-* Nothing after the first flag is measured, and the idle comparator makes the rest of the run cheap.
-Btrip  0 tripped I={5u*v(raising)*0.5*(1+tanh((v(flag)-0.5*vdd_logic)/0.05))*(1-v(tripped))}
-Ctrip  tripped 0 1p
-Rtrip  tripped 0 1T
 
 * electrode pair with its ammeter
 Rload  e1 load_rise 20k
@@ -77,8 +100,11 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 
 .control
 set num_threads=1
-save i(Vmeter) v(flag) v(xdut.xadaptor.vsense) v(xdut.xadaptor.vreplica) v(raising)
-tran 20n 56u
+save i(Vmeter) v(flag) v(xdut.xadaptor.vsense) v(xdut.xadaptor.vreplica) v(raising) v(searching) v(comp_clk) v(target) v(ramp)
+* to 6.6 us after tfirst: the flag of the seventh decision is read 400 ns after its edge.
+* The largest step is 100 ns, since the quiet wake-up does not need the 20 ns that the print
+* step would impose; every edge is a breakpoint of its source.
+tran 20n 22.1u 0 100n
 
 set wr_singlescale
 set wr_vecnames
@@ -87,6 +113,10 @@ let flag = v(flag)
 let vsense = v(xdut.xadaptor.vsense)
 let vreplica = v(xdut.xadaptor.vreplica)
 let raising = v(raising)
-wrdata trip.dat iload flag vsense vreplica raising
+let searching = v(searching)
+let clock = v(comp_clk)
+let target = v(target)
+let ramp = v(ramp)
+wrdata trip.dat iload flag vsense vreplica raising searching clock target ramp
 .endc
 .end

@@ -29,10 +29,6 @@ Rload e1 e2 20k
 
 Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
 
-* First-order integration here, because the reference powers down from a cold start in case c and
-* the second-order steps stopped the solver in the area-1 HBT there (ff MOS, wcs passives, -20 C).
-.options maxord=1
-
 * KLU, because the sparse solver spent most of the slow corner's run time factorising. No
 * analysis here is a .noise, which KLU would break.
 .option klu
@@ -40,6 +36,9 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 .control
 set num_threads=1
 save v(vdda) v(vddl) v(e1) v(e2)
+
+* The largest step is 100 ns in every case, in place of the 20 ns that the print step gives: the
+* supply ramps take 1 us or more and the currents measured here are static leakage.
 
 * a) VDDL absent while VDDA ramps in 10 us
 alterparam t_vdda=10u
@@ -49,7 +48,7 @@ alterparam vddl_end=0
 alterparam pd_on=1
 alterparam phase_a_on=0
 reset
-tran 20n 100u
+tran 20n 100u 0 100n
 let ie = abs(v(e1) - v(e2)) / 20k
 meas tran absent_max max ie from=10u to=100u
 let absent_na = absent_max * 1e9
@@ -60,7 +59,7 @@ end
 * b) VDDL 100 us late, pd following it
 alterparam vddl_end=1
 reset
-tran 20n 150u
+tran 20n 150u 0 100n
 let ie = abs(v(e1) - v(e2)) / 20k
 meas tran late_max max ie from=0 to=150u
 let late_na = late_max * 1e9
@@ -69,6 +68,8 @@ if vecmax(time) > 149.9u
 end
 
 * c) VDDL lost at 40 us during phase A
+* First-order integration in this case alone, because the reference powers down from a cold start
+* here and the second-order steps stopped the solver in the area-1 HBT (ff MOS, wcs passives, -20 C).
 alterparam t_vdda=1u
 alterparam t_vddl=40u
 alterparam vddl_start=1
@@ -76,7 +77,8 @@ alterparam vddl_end=0
 alterparam pd_on=0
 alterparam phase_a_on=1
 reset
-tran 20n 70u
+option maxord=1
+tran 20n 70u 0 100n
 let ie = abs(v(e1) - v(e2)) / 20k
 meas tran i_before find ie at=39u
 meas tran t_cross when v(vddl)=0.5 fall=1

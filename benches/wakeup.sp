@@ -3,6 +3,11 @@ gopstimbias wake-up from power-down, current dumped
 
 .param tpd=20u
 
+* solver
+* KLU in place of Sparse, since Sparse's factorisation made the slow corner five times as
+* slow as typ; this transient-only deck has no .noise, the analysis that KLU breaks.
+.option klu
+
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 {vdd_logic}

@@ -34,8 +34,9 @@ where that coverage is still missing. Figures come from the configuration
      - high
      - The trip is a share of the current that the same run delivers at the
        40 uA code within compliance before the load rises.
-     - ``measure/trip.py`` and its test with a crossing at 91% of 44 uA that
-       reads 91.0; trip bench at every corner.
+     - ``measure/trip.py`` and its test with a comparator that flags below
+       90.95% of 44 uA, which the bench's search brackets within 0.125%;
+       trip bench at every corner.
    * - 3
      - Comparator kickback into unequal source resistances. Each decision
        kicks about 20 fC into each input, and unequal resistances leave the
@@ -48,7 +49,9 @@ where that coverage is still missing. Figures come from the configuration
        crossing of the two comparator inputs at every corner, then the
        40-seed row adaptor_trip_mismatch. The first comparator's own kick
        of about 55 mV left a 3.5% gap at slow; the double-tail comparator
-       reads 0.20% at every corner (faults 16 to 18).
+       read 0.20% at every corner with a load falling 0.4% a cycle (faults
+       16 to 18), and 0.01 to 0.04% with the search by halving that replaced
+       it (doc/failures.md).
    * - 4
      - Comparator decides on the bridge's switching edge, so RET dips below 91%
        during each phase start and FLAG is set for a whole cycle twice a
@@ -178,9 +181,13 @@ changes. The faults below stood. Figures are schematic figures.
        2 cores.
      - high
      - Device stress comes from its own 26 us bench at fast, the macro and
-       power-down benches save only what their figures read, the VDDL bench
-       lost its step limit, and the trip bench spends its cycles near the
-       trip.
+       power-down benches save only what their figures read, and every
+       transient-only bench solves with KLU. The VDDL bench runs at first
+       order only in the case that needs it, with a 100 ns largest step.
+       The trip bench holds the load still at each decision and halves its
+       step between decisions, so seven decisions 2 us after the load has
+       swung bracket the trip within 0.125%, with the clock stopped while
+       the load swings and settles.
      - the README records the wall and CPU time of the final CI run.
    * - 15
      - Gate line kicked 0.5 V above VDDA at each wake-up through the Miller

@@ -74,31 +74,60 @@ def test_crossing_edges_are_not_swapped():
 
 # trip
 
-def test_trip_at_91_percent_of_44_ua_reads_91(tmp_path):
+def test_trip_search_brackets_a_known_trip(tmp_path):
+    # the comparator flags below 90.95%; seven halving decisions from 91%
+    # bracket it within 0.125%, and the inputs cross at 200/220 = 90.909%
     values = figures(run_cli("measure.trip", copy_as(tmp_path, "trip.dat", "trip.dat")).stdout)
-    assert round(values["trip_pct"], 1) == 91.0
-    assert values["iref_ua"] == pytest.approx(44.0, rel=1e-4)
-    assert values["itrip_ua"] == pytest.approx(40.04, rel=1e-4)
-    assert values["dc_trip_pct"] == pytest.approx(100 * 40 / 44, abs=0.01)
+    assert values["decisions"] == 7
+    assert values["bracket_pct"] == pytest.approx(0.125, abs=1e-6)
+    assert abs(values["trip_pct"] - 90.95) <= 0.5 * values["bracket_pct"]
+    assert values["iref_ua"] == pytest.approx(44.0, rel=1e-6)
+    assert values["itrip_ua"] == pytest.approx(0.44 * values["trip_pct"], rel=1e-6)
+    assert values["dc_trip_pct"] == pytest.approx(100 * 200 / 220, abs=1e-3)
 
 
-def test_trip_dc_crossing_averages_out_the_kicks(tmp_path):
-    # 20 mV for 30 ns each microsecond moves the mean sense voltage by 0.6 mV,
-    # so the mean crossing is at 40.12 uA; the raw inputs cross at the first kick
+def test_trip_dc_crossing_leaves_out_the_kicks(tmp_path):
+    # a 20 mV, 30 ns kick after every edge; the held window before each edge
+    # leaves it out, and the same decisions give the same trip
     values = figures(run_cli("measure.trip", copy_as(tmp_path, "trip_kicked.dat", "trip.dat")).stdout)
-    assert values["dc_trip_pct"] == pytest.approx(100 * 40.12 / 44, abs=0.05)
-    assert round(values["trip_pct"], 1) == 91.0
-    wave = core.load(case("trip_kicked.dat"), ["iload", "vsense", "vreplica", "raising"])
-    _, _, raw = trip.trip_point(wave["time"], wave["iload"], wave["vreplica"] - wave["vsense"],
-                                wave["raising"], 0.0)
-    assert raw > 99
+    assert values["dc_trip_pct"] == pytest.approx(100 * 200 / 220, abs=1e-3)
+    assert abs(values["trip_pct"] - 90.95) <= 0.5 * values["bracket_pct"]
+    wave = core.load(case("trip_kicked.dat"), ["vsense"])
+    assert np.min(wave["vsense"]) < 0.18
 
 
 def test_trip_refuses_a_flag_that_never_cleared():
     time = np.linspace(0, 20e-6, 201)
     raising = (time > 10e-6).astype(float)
     with pytest.raises(core.MeasureError, match="already high"):
-        trip.trip_point(time, np.full_like(time, 40e-6), np.full_like(time, 1.2), raising, 0.6)
+        trip.reference_current(time, np.full_like(time, 40e-6), np.full_like(time, 1.2), raising, 0.6)
+
+
+@pytest.mark.parametrize("highs, message", [
+    ([False] * 8, "never rose"),
+    ([True] * 8, "rose at every share"),
+    ([False, False, True, True, True, True, True, True], "not monotonic"),
+])
+def test_trip_search_refuses_decisions_without_a_trip(highs, message):
+    shares = np.array([91.0, 87.0, 89.0, 90.0, 90.5, 90.75, 90.875, 90.9375])
+    with pytest.raises(core.MeasureError, match=message):
+        trip.trip_share(shares, np.array(highs))
+
+
+def test_trip_dc_crossing_is_carried_past_the_decisions():
+    # the comparator's offset put every decision above the inputs' crossing
+    shares = np.array([91.0, 95.0, 93.0, 92.0, 91.5, 91.75, 91.625, 91.5625])
+    held = -1e-3 * (shares - 90.8)
+    assert trip.dc_crossing(shares, held, 91.6) == pytest.approx(90.8, abs=1e-9)
+
+
+def test_trip_refuses_a_record_without_enough_decisions(tmp_path):
+    wave = core.load(case("trip.dat"), ["iload", "flag", "vsense", "vreplica", "raising", "searching", "clock"])
+    edges = trip.decision_edges(wave["time"], wave["clock"], wave["searching"])
+    assert len(edges) == 7
+    with pytest.raises(core.MeasureError, match="only 3 decisions"):
+        trip.decisions(wave["time"], wave["iload"], wave["flag"], wave["vreplica"] - wave["vsense"],
+                       edges[:3], 44e-6, 0.6)
 
 
 # macro

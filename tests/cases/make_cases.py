@@ -38,37 +38,64 @@ def startup(name, ramp):
     write(name, {"time": time, "vdda": vdda, "iref": iref})
 
 
+def trip_search(kick=0.0):
+    # the trip bench's search of the share by halving, as measure/trip.py reads
+    # it: 44 uA until the load rises at 13 us, one clock edge at 12.5 us, the
+    # clock stopped until the decisions at 15.5 us + k us, the load held round each edge and
+    # moved to the next target from 550 to 950 ns after it. The comparator
+    # flags a share below 90.95%; the inputs cross at 200/220 = 90.909%.
+    # kick adds that many volts to the sense input for 30 ns after each edge,
+    # as the latch gives it, which the held window before the edge leaves out.
+    reference, threshold = 44e-6, 0.9095
+    edges = np.concatenate(([12.5e-6], 15.5e-6 + 1e-6 * np.arange(7)))
+    decisions = edges[1:]
+    knots_t, knots_s = [0.0, 13e-6, 13.45e-6], [1.0, 1.0, 0.93]
+    flag_t, flag_v = [0.0], [1.2]
+    knots_t += [15.05e-6, 15.45e-6]
+    knots_s += [0.93, 0.91]
+    target, step = 0.91, 0.04
+    high_before = False
+    flag_t += [12.52e-6, 12.53e-6]
+    flag_v += [1.2, 0.0]
+    for edge in decisions:
+        high = target < threshold
+        level = 1.2 if high else 0.0
+        flag_t += [edge + 20e-9, edge + 30e-9]
+        flag_v += [1.2 if high_before else 0.0, level]
+        high_before = high
+        new_target = target + (step if high else -step)
+        knots_t += [edge + 550e-9, edge + 950e-9]
+        knots_s += [target, new_target]
+        target, step = new_target, step / 2
+    stop = decisions[-1] + 600e-9
+    knots_t.append(stop)
+    knots_s.append(target)
+    flag_t.append(stop)
+    flag_v.append(flag_v[-1])
+    grid = np.concatenate([np.linspace(0, stop, 2311), knots_t, flag_t, edges - 0.1e-9, edges, edges + 5e-9,
+                           edges + 30e-9, edges + 30.1e-9, edges + 500e-9, edges + 505e-9])
+    time = np.unique(grid[grid <= stop])
+    share = np.interp(time, knots_t, knots_s)
+    iload = share * reference
+    flag = np.interp(time, flag_t, flag_v)
+    phase = time - 12.5e-6 - np.floor((time - 12.5e-6) / 1e-6) * 1e-6
+    running = (time >= 12.5e-6) & ((time < 13.2e-6) | (time > 15.2e-6))
+    clock = np.where(running, np.clip(phase / 5e-9, 0, 1) * np.clip((505e-9 - phase) / 5e-9, 0, 1) * 1.2, 0.0)
+    kicked = running & (phase <= 30.05e-9)
+    vsense = iload * 5e3 + np.where(kicked, kick, 0.0)
+    vreplica = np.full_like(time, reference / 11 * 50e3)
+    raising = np.where(time < 13e-6, 0.0, 1.0)
+    searching = np.where(time < 15.05e-6, 0.0, 1.0)
+    return {"time": time, "iload": iload, "flag": flag, "vsense": vsense, "vreplica": vreplica,
+            "raising": raising, "searching": searching, "clock": clock}
+
+
 def trip():
-    # 44 uA until the load rises at 20 us, then 0.14 uA/us down; the flag
-    # rises through half its swing exactly where the current is 91% of 44 uA
-    at_trip = 20e-6 + (44e-6 * 0.09) / 0.14
-    time = np.union1d(np.linspace(0, 150e-6, 1501), [at_trip - 5e-9, at_trip, at_trip + 5e-9])
-    iload = np.where(time < 20e-6, 44e-6, 44e-6 - 0.14 * (time - 20e-6))
-    flag = np.clip((time - (at_trip - 5e-9)) / 10e-9, 0, 1) * 1.2
-    raising = np.where(time < 20e-6, 0.0, 1.0)
-    vsense = iload * 5e3
-    vreplica = np.full_like(time, 44e-6 / 11 * 50e3)
-    write("trip.dat", {"time": time, "iload": iload, "flag": flag, "vsense": vsense,
-                       "vreplica": vreplica, "raising": raising})
+    write("trip.dat", trip_search())
 
 
 def trip_kicked():
-    # the trip case with a 20 mV, 30 ns kick on the sense input at every
-    # comparator decision, as the latch gives it; the instantaneous inputs
-    # cross at the first kick, their one-period mean where they should
-    at_trip = 20e-6 + (44e-6 * 0.09) / 0.14
-    kicks = np.arange(0.5e-6, 150e-6, 1e-6)
-    edges = np.concatenate([kicks - 1e-10, kicks, kicks + 30e-9, kicks + 30e-9 + 1e-10])
-    time = np.union1d(np.linspace(0, 150e-6, 1501), edges)
-    iload = np.where(time < 20e-6, 44e-6, 44e-6 - 0.14 * (time - 20e-6))
-    flag = np.clip((time - (at_trip - 5e-9)) / 10e-9, 0, 1) * 1.2
-    raising = np.where(time < 20e-6, 0.0, 1.0)
-    phase = np.mod(time - 0.5e-6, 1e-6)
-    kick = np.where(phase < 30.05e-9, -0.02, 0.0)
-    vsense = iload * 5e3 + kick
-    vreplica = np.full_like(time, 44e-6 / 11 * 50e3)
-    write("trip_kicked.dat", {"time": time, "iload": iload, "flag": flag, "vsense": vsense,
-                              "vreplica": vreplica, "raising": raising})
+    write("trip_kicked.dat", trip_search(kick=-0.02))
 
 
 def macro(name, current_a, current_b, flag_in_b):
@@ -105,10 +132,10 @@ def damaged():
     # the trip case cut off in the middle of a line, and one with a bad number
     with open(os.path.join(HERE, "trip.dat")) as handle:
         lines = handle.read().splitlines()
-    cut = lines[:700] + [lines[700][:25]]
+    cut = lines[:1200] + [lines[1200][:25]]
     with open(os.path.join(HERE, "trip_truncated.dat"), "w") as handle:
         handle.write("\n".join(cut) + "\n")
-    lines[400] = lines[400].replace("e-05", "e-0S", 1)
+    lines[400] = lines[400].replace("e-0", "e-0S", 1)
     with open(os.path.join(HERE, "trip_garbled.dat"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

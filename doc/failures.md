@@ -109,3 +109,17 @@ With the extracted reference, the first full sign-off run read current_drift at 
 ## Macro bench slow at the slow corner
 
 The macro bench took more than 20 minutes of CPU at slow in that run, against about 10 at typ, and set the wall time of the whole run. As in the trip bench, the sparse solver's factorisation took most of it. With KLU the macro at slow took 428 s and at typ 443 s, with the same phase currents, flag pulses and ready time. The macro, VDDL and stress benches now solve with KLU as well.
+
+## Trip bench by halving
+
+The trip bench took about 100 s a run, 83 runs in CI, because its load fell by 0.4% of the current a comparator cycle and each cycle cost about 2.5 s on the whole macro. It now holds the load still at each comparator decision and moves it between decisions by halving steps from 91% (benches/trip.sp, measure/trip.py). These came up on the way (trip bench at typ unless named, extracted reference).
+
+- The first search deck read its first decision 450 ns after the load had swung by about 2 V to the first target. The held input difference at that decision was 1 to 2 mV off the line through the later decisions, and at code-0 seed 2 every held difference had one sign, so the DC crossing could not be found between decisions. The swing disturbs the shared gate lines and the replica for about a microsecond, and the inputs have 100 ns filters. The first decision now comes 2 us after the swing, with two servo windows before it, and the DC crossing is the zero of a line fitted to the decisions within 2% of the trip.
+- The servo's share was taken against a running mean of the current with a 1 us time constant, while the measurement takes the mean of the 5 us before the rise. The two differed by 0.06 to 0.09%, so the load sat that far from each target. The servo now uses the same 5 us mean.
+- With the phase request at 5 us, 3.5 us after power-down release, and a 100 ns largest step, code-0 seed 1 stopped with 'timestep too small' in the reference's area-1 HBT 36 ns into the phase edge. The phase request is now high from the start, and the bridge holds it off until power-down is released, so the switch-on and the wake-up are one event. All 83 runs of the final deck ran to their end with the 100 ns largest step (the earlier deck had stalled with it at clock breakpoints that followed a 75 ns step).
+- A relative tolerance of 1e-3, which would have cut a run from 40 to 26 s, stopped 6 of 8 code-0 seeds with 'timestep too small' (phase_b at 0.15 us) and moved seed 4's trip from 91.46 to 92.84%. The bench keeps 1e-4.
+- The edge finder in measure/trip.py looped for ever on the test record, where an interpolated crossing fell before the point from which it searched for the next one. It now finds every edge in one pass over the record.
+
+## VDDL bench: first-order integration lost at reset
+
+The VDDL bench ran all three of its cases at first order, which made it about 2.5 times as slow, although only case c had stalled at second order. With `option maxord=1` in the control block just before case c, case c stopped at fast with 'timestep too small' at node pd_h 0.3 us after VDDL fell. The `reset` before the run had put the deck's options back, so case c was running at second order. The option now comes after the `reset`, and case c gave the same loss figures as the all-first-order deck at slow and at ff MOS with wcs passives, 2.8 V and -20 C. Its largest step is now 100 ns instead of the 20 ns that the print step gave. The bench at fast went from 359 to 88 s.
