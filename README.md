@@ -39,13 +39,13 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 |---|---|---|---|---|---|---|---|
 | output_current | output.iout_ua | min 34, max 46 | 39.45 | 35.93 | 43.66 | uA | met |
 | current_drift | drift.drift_pct | max 5 | 0.2861 | 0.34 | 0.2546 | % | met |
-| compliance | compliance.droop_pct at vdd=2.8 | max 3 | 0.00104 | 0.00103 | 0.001215 | % | met |
+| compliance | compliance.droop_pct at vdd=2.8 | max 3 | 0.00104 | 0.00100 | 0.001215 | % | met |
 | wakeup_time | wakeup.settle_us | max 25 | 2.839 | 3.61 | 2.617 | us | met |
 | startup_fast_ramp | startup.fast_ramp_us | max 25 | 2.817 | 3.021 | 2.138 | us | met |
 | startup_slow_ramp | startup.slow_ramp_us | max 25 | 0 | 0 | 0 | us | met |
 | powerdown_current | powerdown.idd_na | max 100 | 3.218 | 0.2782 | 18.01 | nA | met |
-| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.61 | 90.61 | 90.62 | % | met |
-| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 89.8 to 91.42, sigma 0.422 |  |  | % | met |
+| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.94 | 90.94 | 90.94 | % | met |
+| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.19 to 91.94, sigma 0.376 |  |  | % | met |
 | function_typ | macro.phase_error_pct | max 15 | 1.369 |  |  | % | met |
 | function | macro.phase_error_pct | max 15 | 1.369 | 10.18 | 9.138 | % | met |
 | active_power | macro.active_uw | max 230 | 80.66 |  |  | uW | met |
@@ -58,21 +58,21 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | sequencer_setup_slack | flow.setup_slack_ns | min 0 | not measured |  |  | ns | open, not built |
 | sequencer_hold_slack | flow.hold_slack_ns | min 0 | not measured |  |  | ns | open, not built |
 | flag_pulses | macro.flag_pulses | max 0 | 0 | 0 | 0 |  | met |
-| vddl_absent | vddl.absent_na | max 1 | 3.08e-08 | 4.651e-08 | 4.435e-07 | nA | met |
-| vddl_late | vddl.late_na | max 1 | 0.002152 | 0.005077 | 0.001437 | nA | met |
-| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07525 | 0 | us | met |
-| vddl_loss_current | vddl.loss_na | max 1 | 1.371e-10 | 8.269e-11 | 4.388e-11 | nA | met |
+| vddl_absent | vddl.absent_na | max 1 | 3.119e-08 | 4.018e-07 | 9.145e-08 | nA | met |
+| vddl_late | vddl.late_na | max 1 | 0.002035 | 0.003798 | 0.001374 | nA | met |
+| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07533 | 0 | us | met |
+| vddl_loss_current | vddl.loss_na | max 1 | 1.355e-10 | 8.191e-11 | 4.377e-11 | nA | met |
 | supply_step_departure | supply_step.departure_pct | max 10 | 1.758 | 1.928 | 1.62 | % | met |
 | supply_step_recovery | supply_step.recovery_us | max 5 | 1.803 | 1.884 | 1.063 | us | met |
-| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.2031 | 0.2 | 0.2018 | % | met |
-| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 88.94 to 92.17, sigma 0.67 |  |  | % | met |
-| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.6704 |  |  | % | met |
+| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.0287 | 0.0139 | 0.0434 | % | met |
+| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.44 to 92.31, sigma 0.63 |  |  | % | met |
+| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.630 |  |  | % | met |
 | stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
 | stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
 | stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | missed (stretch) |
 | reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.45 | uA | met |
 
-Every figure comes from the CI run of commit b05aeb6 on a clean clone (.ci/run, which ran pytest and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN, with every row met but the six whose parts are not built, and its planted fault caught. `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault). The figures are simulations of the transistor netlists, with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists what is open, in short the real-number model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet, the stress rows and the CI time.
+Every figure comes from the CI run of commit 6858b23 on a clean clone (.ci/run, which ran pytest and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN, with every row met but the six whose parts are not built, and its planted fault caught. `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault). The figures are simulations of the transistor netlists, with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists what is open, in short the real-number model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet and the stress rows.
 
 The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
@@ -95,7 +95,9 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit b05aeb6 on a clean clone took 27 min 49 s of wall time on 8 cores and 195.6 minutes of CPU time (11,706 s user and 33 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME). Both miss their budgets of 25 and 120 minutes, and the open list says so. The trip bench takes most of it, with 83 runs of about 100 s each, since every run spends about 17 comparator cycles of 2.5 s on the whole macro. A 2-core machine would need about 100 minutes for the same run.
+The CI run of commit 6858b23 on a clean clone took 12 min 40 s of wall time on 8 cores and 90.6 minutes of CPU time (5,414 s user and 19 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to 88 minutes: the trip bench 51 (83 runs of about 37 s), the macro bench 23 (about 7.6 min a corner) and the VDDL bench 4.5, with every other bench under 2. On a 2-core machine the same run would take about 45 minutes, its CPU time shared over two cores.
+
+The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Seven decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.125%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%.
 
 Two more targets run outside CI, and doc/crossings.md records what they gave.
 
