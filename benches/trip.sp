@@ -61,7 +61,8 @@ Brel   rel 0 V={i(Vmeter)*1e4/max(v(iload_hold), 1e-3)}
 * Decision k is the comparator's at the clock edge tfirst + k us. In the 50 ns from 500 ns after
 * that edge the target share moves by first_step / 2^k, up if the flag is high (the current
 * is short of the trip) and down if it is low. The load servo follows it from 550 to 950 ns
-* and holds still over the 100 ns round each decision, so every decision sees a fixed load.
+* and holds still from 50 ns before each decision to 550 ns after it, so every decision sees
+* a fixed load.
 * Seven decisions from 91% cover 83.1 to 98.9% and end on a bracket of 0.125%.
 Vsearch searching 0 pwl(0 0 {tfirst-0.45u} 0 {tfirst-0.45u+1n} 1)
 Vupdate update 0 pulse(0 1 {tfirst+500n} 1n 1n 48n 1u)
@@ -81,7 +82,7 @@ Vwindow window 0 pulse(0 1 {tfirst-1.45u} 1n 1n 398n 1u)
 * rise and then only inside each window, the first two of which come before the first decision.
 * The load is still over every clock edge. The first decision comes 2 us after the load has
 * swung by some 2 V, which disturbs the shared gate lines and the replica for about a
-* microsecond (a decision 1 us after it read the inputs 1 mV off their settled difference).
+* microsecond (a decision 1 us after the swing read the inputs 1 mV off their settled difference).
 * Inside 3% of the target the rate falls in proportion, which makes the servo a first-order
 * loop of some 10 ns.
 Bramp  0 ramp I={1n*slew*max(v(servo), v(window))*tanh((v(rel)-v(target))/width)}
