@@ -142,6 +142,15 @@ def worst_departure(values, target):
     return float(np.max(np.abs(values - target)) / abs(target) * 100.0)
 
 
+def rising_crossings(time, values, level):
+    """Every rising crossing of level, interpolated, in one pass over the record."""
+    above = values >= level
+    index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def rising_edges(time, values, level, start, stop):
     """Number of rising crossings of level inside [start, stop]."""
     inside = (time >= start) & (time <= stop)

@@ -11,7 +11,8 @@ import os
 
 import numpy as np
 
-from measure.core import MeasureError, crossing, load, main_wrapper, report, run_folder, window_mean
+from measure.core import (MeasureError, crossing, load, main_wrapper, report, rising_crossings, run_folder,
+                          window_mean)
 
 REFERENCE_WINDOW = 5e-6
 # the load is held still from 50 ns before each decision edge
@@ -26,7 +27,7 @@ DC_SPAN = 2.0
 
 
 def reference_current(time, current, flag, raising, flag_level):
-    """Mean current over the last 5 us before the load starts to rise, and that instant.
+    """Mean current over the last 5 us before the load starts to rise.
 
     The flag must be low when the load starts to rise, so a flag that never
     cleared gives an error rather than a figure.
@@ -39,7 +40,7 @@ def reference_current(time, current, flag, raising, flag_level):
         raise MeasureError(f"reference current {reference:g} A is not positive")
     if np.interp(start, time, flag) >= flag_level:
         raise MeasureError("the flag is already high when the load starts to rise")
-    return reference, start
+    return reference
 
 
 def decision_edges(time, clock, searching):
@@ -47,11 +48,7 @@ def decision_edges(time, clock, searching):
     level = 0.5 * float(np.max(clock))
     if level <= 0:
         raise MeasureError("the comparator clock never rises")
-    above = clock >= level
-    index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
-    t0, t1 = time[index - 1], time[index]
-    v0, v1 = clock[index - 1], clock[index]
-    edges = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    edges = rising_crossings(time, clock, level)
     return edges[np.interp(edges, time, searching) > 0.5]
 
 
@@ -117,7 +114,7 @@ def main(argv):
     wave = load(os.path.join(run_folder(argv), "trip.dat"), names)
     time = wave["time"]
     flag_level = 0.5 * float(np.max(wave["flag"]))
-    reference, _ = reference_current(time, wave["iload"], wave["flag"], wave["raising"], flag_level)
+    reference = reference_current(time, wave["iload"], wave["flag"], wave["raising"], flag_level)
     edges = decision_edges(time, wave["clock"], wave["searching"])
     shares, highs, held = decisions(time, wave["iload"], wave["flag"], wave["vreplica"] - wave["vsense"],
                                     edges, reference, flag_level)

@@ -72,6 +72,12 @@ def test_crossing_edges_are_not_swapped():
     assert core.crossing(time, values, 0.5, "rise", after=1.2) == pytest.approx(2.5)
 
 
+def test_rising_crossings_finds_every_rise_and_no_fall():
+    time = np.linspace(0, 4, 5)
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert core.rising_crossings(time, values, 0.5) == pytest.approx([0.5, 2.5])
+
+
 # trip
 
 def test_trip_search_brackets_a_known_trip(tmp_path):
