@@ -72,7 +72,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | missed (stretch) |
 | reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.45 | uA | met |
 
-Every figure comes from the CI run of commit 6858b23 on a clean clone (.ci/run, which ran pytest and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN, with every row met but the six whose parts are not built, and its planted fault caught. `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault). The figures are simulations of the transistor netlists, with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists what is open, in short the real-number model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet and the stress rows.
+Every figure comes from the CI run of commit 73d9d7b on a clean clone (.ci/run, which ran pytest and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN, with every row met but the six whose parts are not built, and its planted fault caught. `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault). The figures are simulations of the transistor netlists, with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists what is open, in short the real-number model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet and the stress rows.
 
 The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
@@ -95,7 +95,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit 6858b23 on a clean clone took 12 min 40 s of wall time on 8 cores and 90.6 minutes of CPU time (5,414 s user and 19 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to 88 minutes: the trip bench 51 (83 runs of about 37 s), the macro bench 23 (about 7.6 min a corner) and the VDDL bench 4.5, with every other bench under 2. On a 2-core machine the same run would take about 45 minutes, its CPU time shared over two cores.
+The CI run of commit 73d9d7b on a clean clone took 16 min 0 s of wall time on 8 cores and 109.5 minutes of CPU time (6,546 s user and 25 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to 107 minutes: the trip bench 60 (83 runs of about 43 s), the macro bench 32 and the VDDL bench 4, with every other bench under 3. The run of 6858b23 before it, with the same benches and the same figures, took 12 min 40 s and 90.6 minutes, so the time of one run on this machine varies by a fifth. On a 2-core machine the run would take about 55 minutes, its CPU time shared over two cores.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Seven decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.125%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%.
 
