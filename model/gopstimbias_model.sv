@@ -1,0 +1,170 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the gopstimbias macro at its pins.
+// The array's current at a code is the straight line through its currents at codes 0 and 15,
+// scaled by the reference current's dependence on temperature and VDDA, lowered by the array's
+// output conductance and cut at the compliance knee, and it settles after pd falls as a delayed
+// first-order step. FLAG is decided on each rising edge of comp_clk by comparing the return-leg
+// current with the replica's share of the programmed current. Every parameter comes from block
+// simulations at one corner, in the file named by the plusarg model_params.
+module gopstimbias_model (
+    input  real        vdda,
+    input  real        temp_c,
+    input  real        r_load_ohm,
+    input  logic       pd,
+    input  logic       phase_a,
+    input  logic       phase_b,
+    input  logic       comp_clk,
+    input  logic [3:0] code,
+    output logic       flag,
+    output real        i_load_ua,
+    output real        i_return_ua
+);
+
+  // parameters from the block runs
+  real corner_vdd, corner_temp;
+  real current_code0_ua, current_code15_ua;
+  real out_short_v, path_ohm;
+  real conductance_per_v, knee_headroom_v;
+  real reference_cold_ua, reference_room_ua, reference_hot_ua;
+  real reference_low_ua, reference_high_ua;
+  real wake_delay_ns, wake_tau_ns;
+  real trip_ratio;
+
+  localparam real Cold = -20.0;
+  localparam real Room = 27.0;
+  localparam real Hot = 85.0;
+  localparam real SupplyLow = 2.8;
+  localparam real SupplyHigh = 3.6;
+  localparam real DecisionDelayNs = 20.0;
+  localparam int BisectionSteps = 40;
+
+  // parameter file
+  function automatic void read_parameters();
+    string path, name;
+    real value;
+    int fd, count;
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: cannot open %s", path);
+    count = 0;
+    while ($fscanf(fd, "%s %f\n", name, value) == 2) begin
+      count++;
+      if (name == "corner_vdd") corner_vdd = value;
+      else if (name == "corner_temp") corner_temp = value;
+      else if (name == "current_code0_ua") current_code0_ua = value;
+      else if (name == "current_code15_ua") current_code15_ua = value;
+      else if (name == "out_short_v") out_short_v = value;
+      else if (name == "path_ohm") path_ohm = value;
+      else if (name == "conductance_per_v") conductance_per_v = value;
+      else if (name == "knee_headroom_v") knee_headroom_v = value;
+      else if (name == "reference_cold_ua") reference_cold_ua = value;
+      else if (name == "reference_room_ua") reference_room_ua = value;
+      else if (name == "reference_hot_ua") reference_hot_ua = value;
+      else if (name == "reference_low_ua") reference_low_ua = value;
+      else if (name == "reference_high_ua") reference_high_ua = value;
+      else if (name == "wake_delay_ns") wake_delay_ns = value;
+      else if (name == "wake_tau_ns") wake_tau_ns = value;
+      else if (name == "trip_ratio") trip_ratio = value;
+      else $fatal(1, "model: unknown parameter %s in %s", name, path);
+    end
+    $fclose(fd);
+    if (count != 16) $fatal(1, "model: %0d parameters in %s, expected 16", count, path);
+  endfunction
+
+  // reference current against temperature, the parabola through the three runs
+  function automatic real reference_at(real t);
+    return reference_cold_ua * (t - Room) * (t - Hot) / ((Cold - Room) * (Cold - Hot))
+         + reference_room_ua * (t - Cold) * (t - Hot) / ((Room - Cold) * (Room - Hot))
+         + reference_hot_ua  * (t - Cold) * (t - Room) / ((Hot - Cold) * (Hot - Room));
+  endfunction
+
+  // relative change of the reference current per volt of VDDA
+  function automatic real supply_slope();
+    real at_corner;
+    at_corner = reference_low_ua
+              + (reference_high_ua - reference_low_ua) * (corner_vdd - SupplyLow) / (SupplyHigh - SupplyLow);
+    return (reference_high_ua - reference_low_ua) / (SupplyHigh - SupplyLow) / at_corner;
+  endfunction
+
+  // current into a short at the operating point, fully settled
+  function automatic real short_current_ua(logic [3:0] c, real v, real t);
+    real programmed;
+    programmed = current_code0_ua + (current_code15_ua - current_code0_ua) * c / 15.0;
+    return programmed * reference_at(t) / reference_at(corner_temp) * (1.0 + supply_slope() * (v - corner_vdd));
+  endfunction
+
+  // square-law fall of the array's cascode below its saturation headroom
+  function automatic real knee(real headroom);
+    real x;
+    if (headroom >= knee_headroom_v) return 1.0;
+    if (headroom <= 0.0) return 0.0;
+    x = headroom / knee_headroom_v;
+    return x * (2.0 - x);
+  endfunction
+
+  // current that the array drives through a path resistance: the array's output curve
+  // meets the load line where i = source(i * r), found by bisection
+  function automatic real delivered_ua(real source_ua, real r_ohm, real v);
+    real low, high, middle, out;
+    low = 0.0;
+    high = source_ua * (1.0 + conductance_per_v * out_short_v) + 1e-9;
+    repeat (BisectionSteps) begin
+      middle = 0.5 * (low + high);
+      out = middle * 1e-6 * r_ohm;
+      if (middle > source_ua * (1.0 - conductance_per_v * (out - out_short_v)) * knee(v - out)) high = middle;
+      else low = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // settling after power-down release
+  real wake = 0.0;
+  realtime released_at;
+  bit loaded = 1'b0;
+
+  initial begin
+    flag = 1'b1;
+    read_parameters();
+    loaded = 1'b1;
+  end
+
+  always @(pd) begin
+    if (pd) wake = 0.0;
+    else released_at = $realtime;
+  end
+
+  always begin
+    wait (pd === 1'b0);
+    while (pd === 1'b0 && wake < 1.0 - 1e-7) begin
+      #(wake_tau_ns / 50.0);
+      if (pd === 1'b0 && $realtime - released_at > wake_delay_ns)
+        wake = 1.0 - $exp(-($realtime - released_at - wake_delay_ns) / wake_tau_ns);
+    end
+    if (pd === 1'b0) wake = 1.0;
+    wait (pd === 1'b1);
+  end
+
+  // delivered and return-leg currents
+  // Between phases the dump switch returns the array current straight into RET.
+  real source_ua = 0.0, programmed_ua = 0.0;
+  always @(vdda, temp_c, r_load_ohm, pd, phase_a, phase_b, code, wake, loaded) begin
+    if (loaded) begin
+      programmed_ua = short_current_ua(code, vdda, temp_c) * wake;
+      if (pd) source_ua = 0.0;
+      else if (phase_a ^ phase_b) source_ua = delivered_ua(programmed_ua, r_load_ohm + path_ohm, vdda);
+      else source_ua = delivered_ua(programmed_ua, path_ohm, vdda);
+      i_return_ua = source_ua;
+      if (pd || !(phase_a ^ phase_b)) i_load_ua = 0.0;
+      else if (phase_a) i_load_ua = source_ua;
+      else i_load_ua = -source_ua;
+    end
+  end
+
+  // comparator, deciding half a clock after the bridge moves
+  always @(posedge comp_clk) begin
+    #(DecisionDelayNs);
+    flag <= i_return_ua <= trip_ratio * programmed_ua;
+  end
+
+endmodule
