@@ -1,9 +1,6 @@
 gopstimbias model parameters from block runs
 * The command in measure/model.py puts the corner's models and cells after this title line.
 
-* solver
-.option klu
-
 * supplies
 * The DC runs are powered up. The transient ramps VDDA in power-down and releases pd at 3 us.
 Vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -26,18 +23,16 @@ Rcode2_b codeh2_b  code_low  1k
 Rcode1_b codeh1_b  code_low  1k
 Rcode0_b codeh0_b  code_low  1k
 
-* phase A on, comparator idle
-Rphase_a phase_a_h vdda 1k
-Rphase_b phase_b_h 0    1k
+* comparator idle
 Rclk     comp_clk_h 0   1k
 
-* current path, the electrodes shorted through Vload
+* current path, the array into the sense resistor through Vload, the load voltage
+* The bridge stays out: in DC its gate drivers leave nodes that only capacitors hold.
 Xref     vdda 0 pd pd_b iref_ref gate gate reference
 Viref    iref_ref iref 0
 Xbias    vdda 0 pd pd_b iref vbp vbc bias
 Xarray   vdda vbp vbc codeh3 codeh2 codeh1 codeh0 codeh3_b codeh2_b codeh1_b codeh0_b out output_array
-Xbridge  vdda 0 pd_b phase_a_h phase_b_h out e1 e2 ret h_bridge
-Vload    e1 e2 0
+Vload    out ret 0
 Xadaptor vdda 0 ret vbp vbc codeh3 codeh2 codeh1 codeh0 codeh3_b codeh2_b codeh1_b codeh0_b comp_clk_h flag_h flag_h_b adaptor
 
 * wire loads as in the top
@@ -46,8 +41,6 @@ Cw_vbp  vbp  0 40f
 Cw_vbc  vbc  0 40f
 Cw_out  out  0 50f
 Cw_ret  ret  0 30f
-Cw_e1   e1   0 20f
-Cw_e2   e2   0 20f
 
 .control
 set num_threads=1
@@ -86,34 +79,31 @@ alter Vlow dc = 0
 
 * load voltage swept through the compliance knee at code 15
 dc Vload 0 $&vdd_value 10m
-let load = v(e1) - v(e2)
+let load = v(out) - v(ret)
 let current = i(Vload)
 wrdata knee.dat load v(out) current
 
-* reference current at three temperatures and two supplies
-dc temp -20 85 105
+* reference current at three temperatures and two supplies, one sweep continuing from the last
+dc Vdda 2.8 3.6 0.8 temp -20 85 52.5
 let reference = i(Viref)
-let cold = reference[0]
-let hot = reference[1]
-echo "fit reference_m20 = $&cold"
-echo "fit reference_85 = $&hot"
-dc temp 27 27 1
-let reference = i(Viref)
-echo "fit reference_27 = $&reference"
-dc Vdda 2.8 3.6 0.8
-let reference = i(Viref)
-let low = reference[0]
-let high = reference[1]
-echo "fit reference_2v8 = $&low"
-echo "fit reference_3v6 = $&high"
-dc Vdda $&vdd_value $&vdd_value 0.1
-let reference = i(Viref)
-echo "fit reference_corner = $&reference"
+let cold_low = reference[0]
+let cold_high = reference[1]
+let middle_low = reference[2]
+let middle_high = reference[3]
+let hot_low = reference[4]
+let hot_high = reference[5]
+echo "fit reference_cold_low = $&cold_low"
+echo "fit reference_cold_high = $&cold_high"
+echo "fit reference_middle_low = $&middle_low"
+echo "fit reference_middle_high = $&middle_high"
+echo "fit reference_hot_low = $&hot_low"
+echo "fit reference_hot_high = $&hot_high"
 
 * wake-up at code 15, from an operating point with every supply at zero
 alter Vdda dc = 0
-tran 20n 16u
+tran 20n 14u
 let current = i(Vload)
-wrdata wake.dat current
+let pd = v(pd)
+wrdata wake.dat pd current
 .endc
 .end

@@ -14,10 +14,11 @@ class NotSettled(MeasureError):
     """The signal is still outside its band at the end of the record."""
 
 
-def load(path, names):
+def load(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays, one for time and one for each name asked.
+    Returns a dict of numpy arrays, one for the scale (time, or v-sweep of a DC
+    sweep) and one for each name asked.
     Leading lines starting with '#' are comments. Anything else that is not a
     full row of numbers is an error, so a truncated or garbled file never
     yields a figure.
@@ -32,8 +33,8 @@ def load(path, names):
         raise MeasureError(f"{path}: empty file")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: first line is not a header starting with '{scale}'")
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
@@ -53,11 +54,11 @@ def load(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    first = data[:, 0]
+    if np.any(np.diff(first) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
 
-    result = {"time": time}
+    result = {scale: first}
     for name in names:
         result[name] = data[:, header.index(name)]
     return result

@@ -26,13 +26,14 @@ module gopstimbias_model (
   real current_code0_ua, current_code15_ua;
   real out_short_v, path_ohm;
   real conductance_per_v, knee_headroom_v;
-  real reference_cold_ua, reference_room_ua, reference_hot_ua;
-  real reference_low_ua, reference_high_ua;
+  real reference_cold_low_ua, reference_cold_high_ua;
+  real reference_middle_low_ua, reference_middle_high_ua;
+  real reference_hot_low_ua, reference_hot_high_ua;
   real wake_delay_ns, wake_tau_ns;
   real trip_ratio;
 
   localparam real Cold = -20.0;
-  localparam real Room = 27.0;
+  localparam real Middle = 32.5;
   localparam real Hot = 85.0;
   localparam real SupplyLow = 2.8;
   localparam real SupplyHigh = 3.6;
@@ -41,14 +42,16 @@ module gopstimbias_model (
 
   // parameter file
   function automatic void read_parameters();
-    string path, name;
+    string path, line, name;
     real value;
     int fd, count;
     if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open %s", path);
     count = 0;
-    while ($fscanf(fd, "%s %f\n", name, value) == 2) begin
+    while ($fgets(line, fd)) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "model: unreadable line '%s' in %s", line, path);
       count++;
       if (name == "corner_vdd") corner_vdd = value;
       else if (name == "corner_temp") corner_temp = value;
@@ -58,40 +61,42 @@ module gopstimbias_model (
       else if (name == "path_ohm") path_ohm = value;
       else if (name == "conductance_per_v") conductance_per_v = value;
       else if (name == "knee_headroom_v") knee_headroom_v = value;
-      else if (name == "reference_cold_ua") reference_cold_ua = value;
-      else if (name == "reference_room_ua") reference_room_ua = value;
-      else if (name == "reference_hot_ua") reference_hot_ua = value;
-      else if (name == "reference_low_ua") reference_low_ua = value;
-      else if (name == "reference_high_ua") reference_high_ua = value;
+      else if (name == "reference_cold_low_ua") reference_cold_low_ua = value;
+      else if (name == "reference_cold_high_ua") reference_cold_high_ua = value;
+      else if (name == "reference_middle_low_ua") reference_middle_low_ua = value;
+      else if (name == "reference_middle_high_ua") reference_middle_high_ua = value;
+      else if (name == "reference_hot_low_ua") reference_hot_low_ua = value;
+      else if (name == "reference_hot_high_ua") reference_hot_high_ua = value;
       else if (name == "wake_delay_ns") wake_delay_ns = value;
       else if (name == "wake_tau_ns") wake_tau_ns = value;
       else if (name == "trip_ratio") trip_ratio = value;
       else $fatal(1, "model: unknown parameter %s in %s", name, path);
     end
     $fclose(fd);
-    if (count != 16) $fatal(1, "model: %0d parameters in %s, expected 16", count, path);
+    if (count != 17) $fatal(1, "model: %0d parameters in %s, expected 17", count, path);
   endfunction
 
-  // reference current against temperature, the parabola through the three runs
-  function automatic real reference_at(real t);
-    return reference_cold_ua * (t - Room) * (t - Hot) / ((Cold - Room) * (Cold - Hot))
-         + reference_room_ua * (t - Cold) * (t - Hot) / ((Room - Cold) * (Room - Hot))
-         + reference_hot_ua  * (t - Cold) * (t - Room) / ((Hot - Cold) * (Hot - Room));
+  // reference current, straight in VDDA between the supply runs and the parabola through
+  // the three temperature runs
+  function automatic real along_supply(real low, real high, real v);
+    return low + (high - low) * (v - SupplyLow) / (SupplyHigh - SupplyLow);
   endfunction
 
-  // relative change of the reference current per volt of VDDA
-  function automatic real supply_slope();
-    real at_corner;
-    at_corner = reference_low_ua
-              + (reference_high_ua - reference_low_ua) * (corner_vdd - SupplyLow) / (SupplyHigh - SupplyLow);
-    return (reference_high_ua - reference_low_ua) / (SupplyHigh - SupplyLow) / at_corner;
+  function automatic real reference_ua(real t, real v);
+    real cold, middle, hot;
+    cold = along_supply(reference_cold_low_ua, reference_cold_high_ua, v);
+    middle = along_supply(reference_middle_low_ua, reference_middle_high_ua, v);
+    hot = along_supply(reference_hot_low_ua, reference_hot_high_ua, v);
+    return cold * (t - Middle) * (t - Hot) / ((Cold - Middle) * (Cold - Hot))
+         + middle * (t - Cold) * (t - Hot) / ((Middle - Cold) * (Middle - Hot))
+         + hot * (t - Cold) * (t - Middle) / ((Hot - Cold) * (Hot - Middle));
   endfunction
 
   // current into a short at the operating point, fully settled
   function automatic real short_current_ua(logic [3:0] c, real v, real t);
     real programmed;
     programmed = current_code0_ua + (current_code15_ua - current_code0_ua) * c / 15.0;
-    return programmed * reference_at(t) / reference_at(corner_temp) * (1.0 + supply_slope() * (v - corner_vdd));
+    return programmed * reference_ua(t, v) / reference_ua(corner_temp, corner_vdd);
   endfunction
 
   // square-law fall of the array's cascode below its saturation headroom
