@@ -8,7 +8,7 @@ MACRO   := build/signoff/gopstimbias.sim.macro/spec/macro/typ
 
 JOBS    ?= 4
 
-.PHONY: all setup sequencer flow macro test pytest signoff crossings startup-seeds clean
+.PHONY: all setup sequencer sequencer-bench flow macro test pytest signoff crossings startup-seeds clean
 
 all: sequencer layout
 
@@ -27,6 +27,10 @@ sequencer: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# sequencer bench around the model and reset test, in Icarus
+sequencer-bench:
+	sh tb/run.sh
 
 # sequencer layout through the stock OpenROAD flow, in build/flow
 flow:

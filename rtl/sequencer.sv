@@ -121,13 +121,15 @@ module sequencer (
   assign {code3, code2, code1, code0} = code;
 
   // comparator clock gate
-  // The latch is transparent while clk is high, so the gate only changes while the
-  // gated low phase of clk is not under way and comp_clk never carries a short pulse.
+  // The latch is transparent while clk is high, so the gate opens and closes only while
+  // comp_clk is low and never makes a short pulse. awake also gates the output so that
+  // comp_clk falls with pd, which can rise while clk is low. A pulse cut short that way
+  // ends in power-down.
   logic gate_open;
   always_latch begin
     if (!rst_n) gate_open = 1'b0;
     else if (clk) gate_open = awake;
   end
-  assign comp_clk = gate_open && !clk;
+  assign comp_clk = gate_open && awake && !clk;
 
 endmodule
