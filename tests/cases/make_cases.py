@@ -174,6 +174,73 @@ def stress():
         handle.write("\n".join(lines) + "\n")
 
 
+def model_wake():
+    # pd falls at 3.005 us, then the current rises as a first-order step of tau 300 ns to
+    # 49 uA after a delay of 1.5 us
+    time = np.arange(0, 14e-6 + 1e-9, 10e-9)
+    pd = np.where(time < 3.005e-6, 3.3, 0.0)
+    pd[np.argmin(np.abs(time - 3.005e-6))] = 1.65
+    rise = np.clip(time - 3.005e-6 - 1.5e-6, 0, None)
+    current = 49e-6 * (1 - np.exp(-rise / 300e-9))
+    write("model_wake.dat", {"time": time, "pd": pd, "current": current})
+
+
+def model_knee():
+    # 50 uA at a short, a relative output conductance of 2e-5 per volt, and the square-law
+    # fall below 0.35 V of headroom at VDDA = 3.3 V; the sense drop puts out 0.25 V above the load
+    load = np.arange(0, 3.3 + 1e-9, 0.01)
+    out = 0.25 + load
+    x = np.clip((3.3 - out) / 0.35, 0, 1)
+    current = 50e-6 * (1 - 2e-5 * (out - 0.25)) * x * (2 - x)
+    write("model_knee.dat", {"v-sweep": load, "load": load, "v(out)": out, "current": current})
+
+
+def model_blocks():
+    # the block run's fit lines, and the same log cut off before the reference lines
+    fits = {"current15": 5e-05, "out15": 0.25, "sense15": 0.25, "replica15": 0.225,
+            "current0": 2e-05, "out0": 0.1, "sense0": 0.1, "replica0": 0.092,
+            "reference_cold_low": 4.9e-06, "reference_cold_high": 4.91e-06,
+            "reference_middle_low": 5e-06, "reference_middle_high": 5.01e-06,
+            "reference_hot_low": 4.95e-06, "reference_hot_high": 4.96e-06}
+    lines = ["Circuit: gopstimbias model parameters from block runs", "Doing analysis at TEMP = 27.000000"]
+    lines += [f"fit {name} = {value:.6g}" for name, value in fits.items()]
+    with open(os.path.join(HERE, "model_blocks.log"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(HERE, "model_blocks_truncated.log"), "w") as handle:
+        handle.write("\n".join(lines[:10] + ["fit reference_cold_high = "]) + "\n")
+
+
+def model_parameters():
+    # round parameters for the model's own tests: 40 uA at code 10 at any temperature and
+    # supply, no output conductance, a 0.3 V knee and the trip at 91%
+    values = {"corner_vdd": 3.3, "corner_temp": 27, "current_code0_ua": 20, "current_code15_ua": 50,
+              "out_short_v": 0.25, "path_ohm": 5000, "conductance_per_v": 0, "knee_headroom_v": 0.3,
+              "reference_cold_low_ua": 5, "reference_cold_high_ua": 5, "reference_middle_low_ua": 5,
+              "reference_middle_high_ua": 5, "reference_hot_low_ua": 5, "reference_hot_high_ua": 5,
+              "wake_delay_ns": 1000, "wake_tau_ns": 200, "trip_ratio": 0.91}
+    with open(os.path.join(HERE, "model_params.txt"), "w") as handle:
+        handle.write(STAMP + "\n")
+        handle.writelines(f"{name} {value}\n" for name, value in values.items())
+
+
+def therapy(name, anodic_ua, cathodic_ua):
+    # two pulses of 500 us phases, each change written as the old and the new value at one
+    # instant; ready rises at 30 us, the flag rises once before it and once in the second
+    # pulse's idle time
+    rows = [(0.0, 0.0, 1, 0), (10e-6, 0.0, 1, 0), (10e-6, 0.0, 0, 0), (20e-6, 0.0, 0, 0),
+            (20e-6, 0.0, 1, 0), (25e-6, 0.0, 1, 0), (25e-6, 0.0, 0, 0), (30e-6, 0.0, 0, 0),
+            (30e-6, 0.0, 0, 1)]
+    for start in (100e-6, 2600e-6):
+        rows += [(start, 0.0, 0, 1), (start, anodic_ua, 0, 1),
+                 (start + 500e-6, anodic_ua, 0, 1), (start + 500e-6, 0.0, 0, 1),
+                 (start + 501e-6, 0.0, 0, 1), (start + 501e-6, -cathodic_ua, 0, 1),
+                 (start + 1001e-6, -cathodic_ua, 0, 1), (start + 1001e-6, 0.0, 0, 1)]
+    rows += [(4000e-6, 0.0, 0, 1), (4000e-6, 0.0, 1, 1), (4001e-6, 0.0, 1, 1), (4001e-6, 0.0, 0, 1),
+             (5000e-6, 0.0, 0, 1)]
+    data = np.array(rows)
+    write(name, {"time": data[:, 0], "i_load_ua": data[:, 1], "flag_out": data[:, 2], "ready": data[:, 3]})
+
+
 if __name__ == "__main__":
     wakeup()
     startup("startup_fast.dat", 1e-6)
@@ -187,3 +254,10 @@ if __name__ == "__main__":
     supply_step("supply_step_down_worse.dat", 0.08, 0.04)
     supply_step("supply_step_up_worse.dat", 0.04, 0.08)
     truncate("supply_step_down_worse.dat", "supply_step_truncated.dat", 700)
+    model_wake()
+    model_knee()
+    model_blocks()
+    model_parameters()
+    therapy("therapy_anodic_high.txt", 40.0, 39.6)
+    therapy("therapy_cathodic_high.txt", 39.6, 40.0)
+    truncate("therapy_anodic_high.txt", "therapy_truncated.txt", 16)
