@@ -11,9 +11,9 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # comparator clock
 # comp_clk is the inverted clock through the latch gate, for the comparator outside. It is a
 # generated clock on its port, so OpenSTA times it as a clock, not as data against an output
-# delay. Nothing here is clocked by comp_clk, so OpenSTA infers no gating check on the gate.
-# The gate latch closes on the edge that raises comp_clk, and its borrow limit keeps the
-# enable steady from there. -combinational keeps the latch out of the clock's latency.
+# delay. OpenSTA times the awake term at the output gate as a clock-gating check, and the
+# gate latch closes on the edge that raises comp_clk, so its borrow limit keeps the enable
+# steady from there. -combinational keeps the latch out of the clock's latency.
 create_generated_clock -name comp_clk -source [get_ports clk] -combinational -invert \
   [get_ports comp_clk]
 
