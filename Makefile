@@ -8,7 +8,7 @@ MACRO   := build/signoff/gopstimbias.sim.macro/spec/macro/typ
 
 JOBS    ?= 4
 
-.PHONY: all setup sequencer macro test pytest signoff crossings startup-seeds clean
+.PHONY: all setup sequencer macro test pytest signoff crossings startup-seeds curves clean
 
 all: sequencer layout
 
@@ -66,6 +66,20 @@ startup-seeds: setup
 	  $(SIGNOFF) sim build/skew/$$skew.toml startup --corner $$corner --samples 40 \
 	    -j $(JOBS) --out build/skew/run-$$skew-$$corner; \
 	done; done 2>&1 | tee build/skew/summary.log
+
+# datasheet curves in doc/: the sweeps of datasheet/ and the transient benches at the three
+# corners, the compliance sweep at the lowest supply
+CURVE_RUNS    := build/curves
+CURVE_CORNERS := typ,slow,fast
+CURVE_BENCHES := code_sweep drift_sweep wakeup trip supply_step
+CURVE_JOBS    ?= 3
+
+curves: setup layout
+	$(SIGNOFF) sim datasheet/curves.toml $(CURVE_BENCHES) --corner $(CURVE_CORNERS) --samples 0 \
+	  -j $(CURVE_JOBS) --out $(CURVE_RUNS)/corners
+	$(SIGNOFF) sim datasheet/curves.toml compliance_sweep --corner $(CURVE_CORNERS) --at vdd=2.8 --samples 0 \
+	  -j $(CURVE_JOBS) --out $(CURVE_RUNS)/compliance
+	$(PYTHON) -m datasheet.draw $(CURVE_RUNS) doc
 
 clean:
 	rm -rf build
