@@ -45,7 +45,10 @@ def run_folder(root, bench, corner):
 def columns(path):
     with open(path) as handle:
         header = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
     if data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1]} columns under a header of {len(header)}")
     return {name: data[:, index] for index, name in enumerate(header)}
