@@ -123,3 +123,31 @@ The trip bench took about 100 s a run, 83 runs in CI, because its load fell by 0
 ## VDDL bench: first-order integration lost at reset
 
 The VDDL bench ran all three of its cases at first order, which made it about 2.5 times as slow, although only case c had stalled at second order. With `option maxord=1` in the control block just before case c, case c stopped at fast with 'timestep too small' at node pd_h 0.3 us after VDDL fell. The `reset` before the run had put the deck's options back, so case c was running at second order. The option now comes after the `reset`, and case c gave the same loss figures as the all-first-order deck at slow and at ff MOS with wcs passives, 2.8 V and -20 C. Its largest step is now 100 ns instead of the 20 ns that the print step gave. The bench at fast went from 359 to 88 s.
+
+## Model block runs lost the reference at slow
+
+The model bench's first block deck (benches/model_blocks.sp) ran the bridge in phase A behind the array, solved with KLU, and took the reference current in separate DC analyses for each temperature and supply. At slow it printed no reference current at -20 and 85 C and about zero at 2.8 V, and the next analysis at 3.6 V came back at 4.66 uA where the nested sweep now gives 4.49 uA. ngspice reported a singular matrix at the bridge's gate-driver nodes, which only capacitors hold in DC. The bridge is now out of the block runs (the array drives the sense resistor through the load-voltage source), the DC analyses use the sparse solver, and the six reference points come from one nested sweep of supply inside temperature, each point starting from the last. All three corners then ran, and model_agreement read 0.0024, 0.00016 and 0.0086% at typ, slow and fast (signoff sim, schematic with the reference extracted).
+
+## Model parameter file refused by Icarus
+
+The model read its parameter file with `$fscanf(fd, "%s %f\n", ...)` and stopped at the file's first line, a comment, with 'unknown parameter #'. A `case` on the name string had failed before that with 'VVP ERROR: %cmp/u operand width mismatch' in Icarus 13. The model now reads each line with `$fgets`, skips comments and blank lines, reads the name and value with `$sscanf`, compares names with `==`, and stops unless it has read all 17 parameters.
+
+## comp_clk stayed high after enable fell
+
+The sequencer bench found that when enable fell while clk was low, pd rose at once but comp_clk stayed high until the next rising edge of clk, because the clock-gate latch only follows awake while clk is high. The comparator then went on evaluating in power-down. comp_clk is now also gated by awake, so it falls with pd. The flow still routes without a violation, and OpenSTA now checks the awake term as a clock-gating check (299.9 ns of slack at slow).
+
+## Phase B one cycle short in the therapy train
+
+The first therapy run on the model gave 200 pulses whose cathodic charge was 0.2% below the anodic (19.73 against 19.77 nC). Its controller raised the B request on the cycle that it dropped A. The sequencer passes a request one cycle late and never lets both phases on at once, so phase B began two cycles after its request and ended one cycle after it, and lost a cycle. The train now leaves one idle cycle between the phases, as a stimulator's interphase gap does, and the two charges agree. The sequencer is unchanged. The datasheet states the rule.
+
+## Therapy charge halved by repeated instants
+
+The first therapy measurement read 9.86 nC a phase, half of 39.45 uA for 500 us. The model's record writes the old and the new current at the same instant at every change, and np.interp at such an instant can return either value, so the trapezoid at each phase end took half the step. The charge is now the trapezoid over the record's own rows from the first to the last row of the phase, which is exact for a stepwise current.
+
+## Larger truncation tolerance in the trip bench
+
+A truncation tolerance of 30 in place of ngspice's 7 cut a trip run at typ from 34 to 25 s, and moved the trip by at most 0.003% at typ, slow, fast and five code-0 seeds. Three of eight code-0 seeds stopped with 'timestep too small' at node pd (samples 2, 4 and 5, scratch runs of the trip bench at typ). The bench keeps the default. On the macro bench, which already runs at a relative tolerance of 1e-3, the same option saved 5 of 408 s.
+
+## Flow's latch gives no setup slack in OpenSTA
+
+OpenSTA reports a latch that borrows time with a slack of exactly zero, and the clock-gate latch always borrows, since its enable starts on the edge that opens it. The flow's own setup metric is therefore 0 at both corners. flow/final_timing.tcl counts that latch by the time it can still borrow before it closes (499.8 ns allowed, 200.1 ns borrowed at slow), and every other endpoint by its plain slack.
