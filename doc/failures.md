@@ -138,7 +138,7 @@ The sequencer bench found that when enable fell while clk was low, pd rose at on
 
 ## Phase B one cycle short in the therapy train
 
-The first therapy run on the model gave 200 pulses whose cathodic charge was 0.2% below the anodic (19.73 against 19.77 nC). Its controller raised the B request on the cycle that it dropped A. The sequencer passes a request one cycle late and never lets both phases on at once, so phase B began two cycles after its request and ended one cycle after it, and lost a cycle. The train now leaves one idle cycle between the phases, as a stimulator's interphase gap does, and the two charges agree. The sequencer is unchanged. The datasheet states the rule.
+The first therapy run on the model gave 200 pulses whose cathodic charge was 0.2% below the anodic (19.69 against 19.73 nC). Its controller raised the B request on the cycle that it dropped A. The sequencer passes a request one cycle late and never lets both phases on at once, so phase B began two cycles after its request and ended one cycle after it, and lost a cycle. The train now leaves one idle cycle between the phases, as a stimulator's interphase gap does, and the two charges agree. The sequencer is unchanged. The datasheet states the rule.
 
 ## Therapy charge halved by repeated instants
 
