@@ -304,3 +304,32 @@ proposed core. The findings and what was done about them:
      - supply_step_departure and supply_step_recovery at every corner, in
        compliance. A step from the flagged state, with the array out of
        compliance, was not run.
+   * - 23
+     - enable pulsed low for less than a clock period, falling and rising
+       between two rising edges of clk. pd rises and falls again while the
+       state stays Ready, so the array restarts with ready high and a phase
+       still on, without the 30-cycle settle.
+     - medium
+     - No change to the sequencer. enable is an input synchronous to clk: the
+       flow times it as one, and the datasheet requires it to hold each level
+       for at least one clock period.
+     - sequencer bench (every case holds enable for at least a period); the
+       short pulse itself is not run.
+   * - 24
+     - Phase B requested on the very cycle that A is dropped. The sequencer
+       breaks before it makes, so B starts two cycles after its request and
+       ends one cycle after it, one cycle (0.2% of the charge) short of A.
+     - medium
+     - The controller leaves one idle cycle between the phases, as an
+       interphase gap, and the datasheet states the rule. The sequencer is
+       unchanged.
+     - therapy train on the model (make therapy), 200 pulses with equal
+       charges; sequencer bench case of the direct handover.
+   * - 25
+     - The dumped current overshoots at wake-up, to 106, 116 and 123% of its
+       final value at slow, typ and fast, which the model's first-order
+       wake-up leaves out.
+     - low
+     - None needed: the overshoot goes into RET before any phase can start,
+       since the sequencer waits 30 cycles.
+     - doc/wakeup.png (make curves); wakeup_time at every corner.
