@@ -202,8 +202,8 @@ changes. The faults below stood. Figures are schematic figures.
 The rows stay stretch because what is left above 3.6 V is inherent to
 switched CMOS at these edges rather than a stress of its own. In the stress
 bench at fast (code 15 into 30 kOhm, wake-up and both phase edges, extracted
-reference) the largest figures are 3.64 V |VGS| on the adaptor's flag latch
-input, 3.67 V |VGD| on the bias block's VBC cascode and 3.74 V |VDS| on an
+reference) the largest figures are 3.64 V \|VGS\| on the adaptor's flag latch
+input, 3.67 V \|VGD\| on the bias block's VBC cascode and 3.74 V \|VDS\| on an
 NMOS of the bridge's dump-enable stack. Each is a node that a fast control
 edge kicks 20 to 140 mV beyond a rail through a gate-drain capacitance for a
 few nanoseconds (a stack node between two off devices, a pull-up's gate or a
