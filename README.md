@@ -35,44 +35,44 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 
 ## Results
 
-| row | figure | limit | typ | slow | fast | unit | status |
-|---|---|---|---|---|---|---|---|
-| output_current | output.iout_ua | min 34, max 46 | 39.45 | 35.93 | 43.66 | uA | met |
-| current_drift | drift.drift_pct | max 5 | 0.2861 | 0.34 | 0.2546 | % | met |
-| compliance | compliance.droop_pct at vdd=2.8 | max 3 | 0.00104 | 0.00100 | 0.001215 | % | met |
-| wakeup_time | wakeup.settle_us | max 25 | 2.839 | 3.61 | 2.617 | us | met |
-| startup_fast_ramp | startup.fast_ramp_us | max 25 | 2.817 | 3.021 | 2.138 | us | met |
-| startup_slow_ramp | startup.slow_ramp_us | max 25 | 0 | 0 | 0 | us | met |
-| powerdown_current | powerdown.idd_na | max 100 | 3.218 | 0.2782 | 18.01 | nA | met |
-| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.94 | 90.94 | 90.94 | % | met |
-| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.19 to 91.94, sigma 0.376 |  |  | % | met |
-| function_typ | macro.phase_error_pct | max 15 | 1.369 |  |  | % | met |
-| function | macro.phase_error_pct | max 15 | 1.369 | 10.18 | 9.138 | % | met |
-| active_power | macro.active_uw | max 230 | 80.66 |  |  | uW | met |
-| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003666 | 0.001437 | 0.0002488 | % | met (stretch) |
-| reference_loop_stability | loop.phase_margin_deg | min 45 | 76.13 | 76.03 | 76.22 | deg | met |
-| model_agreement | model.error_pct | max 2 | not measured |  |  | % | open, not built |
-| sequencer_bench | sequencer.failures | max 0 | not measured |  |  |  | open, not built |
-| sequencer_reset | sequencer.unknown_outputs | max 0 | not measured |  |  |  | open, not built |
-| sequencer_routing | flow.route_violations | max 0 | not measured |  |  |  | open, not built |
-| sequencer_setup_slack | flow.setup_slack_ns | min 0 | not measured |  |  | ns | open, not built |
-| sequencer_hold_slack | flow.hold_slack_ns | min 0 | not measured |  |  | ns | open, not built |
-| flag_pulses | macro.flag_pulses | max 0 | 0 | 0 | 0 |  | met |
-| vddl_absent | vddl.absent_na | max 1 | 3.119e-08 | 4.018e-07 | 9.145e-08 | nA | met |
-| vddl_late | vddl.late_na | max 1 | 0.002035 | 0.003798 | 0.001374 | nA | met |
-| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07533 | 0 | us | met |
-| vddl_loss_current | vddl.loss_na | max 1 | 1.355e-10 | 8.191e-11 | 4.377e-11 | nA | met |
-| supply_step_departure | supply_step.departure_pct | max 10 | 1.758 | 1.928 | 1.62 | % | met |
-| supply_step_recovery | supply_step.recovery_us | max 5 | 1.803 | 1.884 | 1.063 | us | met |
-| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.0287 | 0.0139 | 0.0434 | % | met |
-| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.44 to 92.31, sigma 0.63 |  |  | % | met |
-| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.630 |  |  | % | met |
-| stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
-| stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
-| stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | missed (stretch) |
-| reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.45 | uA | met |
+| row | figure | limit | typ | slow | fast | unit | source | status |
+|---|---|---|---|---|---|---|---|---|
+| output_current | output.iout_ua | min 34, max 46 | 39.45 | 35.93 | 43.66 | uA | extracted reference | met |
+| current_drift | drift.drift_pct | max 5 | 0.2861 | 0.3400 | 0.2546 | % | extracted reference | met |
+| compliance | compliance.droop_pct at vdd=2.8 | max 3 | 0.00104 | 0.00100 | 0.001215 | % | extracted reference | met |
+| wakeup_time | wakeup.settle_us | max 25 | 2.839 | 3.610 | 2.617 | us | extracted reference | met |
+| startup_fast_ramp | startup.fast_ramp_us | max 25 | 2.817 | 3.021 | 2.138 | us | extracted reference | met |
+| startup_slow_ramp | startup.slow_ramp_us | max 25 | 0 | 0 | 0 | us | extracted reference | met |
+| powerdown_current | powerdown.idd_na | max 100 | 3.218 | 0.2782 | 18.01 | nA | extracted reference | met |
+| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.94 | 90.94 | 90.94 | % | extracted reference | met |
+| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.19 to 91.94, sigma 0.376 |  |  | % | extracted reference | met |
+| function_typ | macro.phase_error_pct | max 15 | 1.369 |  |  | % | extracted reference | met |
+| function | macro.phase_error_pct | max 15 | 1.369 | 10.18 | 9.138 | % | extracted reference | met |
+| active_power | macro.active_uw | max 230 | 80.66 |  |  | uW | extracted reference | met |
+| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003666 | 0.001437 | 0.0002488 | % | extracted reference | met (stretch) |
+| reference_loop_stability | loop.phase_margin_deg | min 45 | 76.13 | 76.03 | 76.22 | deg | extracted reference | met |
+| model_agreement | model.error_pct | max 2 | 0.00241 | 0.000164 | 0.00863 | % | model against extracted reference | met |
+| sequencer_bench | sequencer.failures | max 0 | 0 |  |  |  | logic (Icarus, around the model) | met |
+| sequencer_reset | sequencer.unknown_outputs | max 0 | 0 |  |  |  | logic (Icarus) | met |
+| sequencer_routing | flow.route_violations | max 0 | 0 |  |  |  | logic (OpenROAD, slow and fast) | met |
+| sequencer_setup_slack | flow.setup_slack_ns | min 0 | 299.693 |  |  | ns | logic (OpenROAD, slow and fast) | met |
+| sequencer_hold_slack | flow.hold_slack_ns | min 0 | 0.115 |  |  | ns | logic (OpenROAD, slow and fast) | met |
+| flag_pulses | macro.flag_pulses | max 0 | 0 | 0 | 0 |  | extracted reference | met |
+| vddl_absent | vddl.absent_na | max 1 | 3.119e-08 | 4.018e-07 | 9.145e-08 | nA | extracted reference | met |
+| vddl_late | vddl.late_na | max 1 | 0.002035 | 0.003798 | 0.001374 | nA | extracted reference | met |
+| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07533 | 0 | us | extracted reference | met |
+| vddl_loss_current | vddl.loss_na | max 1 | 1.355e-10 | 8.191e-11 | 4.377e-11 | nA | extracted reference | met |
+| supply_step_departure | supply_step.departure_pct | max 10 | 1.758 | 1.928 | 1.620 | % | extracted reference | met |
+| supply_step_recovery | supply_step.recovery_us | max 5 | 1.803 | 1.884 | 1.063 | us | extracted reference | met |
+| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.0287 | 0.0139 | 0.0434 | % | extracted reference | met |
+| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.44 to 92.31, sigma 0.630 |  |  | % | extracted reference | met |
+| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.630 |  |  | % | extracted reference | met |
+| stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
+| stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
+| stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | extracted reference | missed (stretch) |
+| reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.450 | uA | extracted reference alone | met |
 
-Every figure comes from the CI run of commit 73d9d7b on a clean clone (.ci/run, which ran pytest and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN, with every row met but the six whose parts are not built, and its planted fault caught. `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault). The figures are simulations of the transistor netlists, with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists what is open, in short the real-number model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet and the stress rows.
+Every figure comes from the CI run of commit 177f29c on a clean clone (.ci/run, which ran pytest, 58 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS, with all 29 rows met and its three planted faults caught (the swapped array bits by model_agreement at 9.08 to 9.09%, the compensation capacitor on the gate line by supply_step_departure at 45 to 60%, and the registered power-down by sequencer_bench with 44 failures). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, now lists only the stress rows, which are stretch rows and gate nothing. doc/datasheet.md carries the same figures with their minimum, typical and maximum.
 
 The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
@@ -84,6 +84,8 @@ The adaptor's comparator is a double-tail dynamic comparator. A PMOS pair of 200
 
 The reference is drawn (layout/reference.py, doc/reference_layout.png). The area-1 HBT sits in the middle of a 3x3 array of the eight area-8 units inside a ring of dummies, the three resistor strings are interleaved in one row of 53 unit segments with their centroids at its centre, and the OTA pair, the branch sources and the first-stage loads are in common centroid. The block is 140 x 174 um. Every bench of the macro simulates the netlist that Magic extracts from it (capacitance only, 1141 fF of wiring), with the schematic's selft=0 restored on the HBTs. signoff/reference.toml holds its DRC, LVS and one row on the reference alone. Antenna and density rules are not run on it.
 
+The real-number model (model/gopstimbias_model.sv) takes every parameter from block runs at the corner being judged. The model bench (measure/model.py, deck benches/model_blocks.sp) runs the reference, bias, array and adaptor into the sense resistor at codes 0 and 15, sweeps the load voltage through the compliance knee, sweeps the reference over three temperatures and two supplies and times a wake-up, writes the parameter file, and compares the model in Icarus with the output bench's run of the whole macro at code 10 into 20 kOhm, a point that no fit uses. The sequencer bench (tb/) drives rtl/sequencer.sv around the model with the parameters at typ. doc/datasheet.md gives the model's equations, the sequencer's timing rules and every figure with its run.
+
 ## Running it
 
 Two commands do everything on a fresh clone. Both install the Python packages of requirements.txt, build the sequencer with Icarus Verilog and draw the reference with KLayout first.
@@ -93,11 +95,21 @@ make macro    # the whole macro at the typical corner: prints its figures, write
 make test     # pytest on the measurements, then signoff run on every configuration in signoff/
 ```
 
-The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
+The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit 73d9d7b on a clean clone took 16 min 0 s of wall time on 8 cores and 109.5 minutes of CPU time (6,546 s user and 25 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to 107 minutes: the trip bench 60 (83 runs of about 43 s), the macro bench 32 and the VDDL bench 4, with every other bench under 3. The run of 6858b23 before it, with the same benches and the same figures, took 12 min 40 s and 90.6 minutes, so the time of one run on this machine varies by a fifth. On a 2-core machine the run would take about 55 minutes, its CPU time shared over two cores.
+The CI run of commit 177f29c on a clean clone took 14 min 32 s of wall time on 8 cores and 97.9 minutes of CPU time (5,846 s user and 27 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to 91 minutes: the trip bench 54 (83 runs of about 39 s), the macro bench 22, the VDDL bench 3.5, the model bench 2.2 (3 corners), the flow 0.8 and the sequencer bench a few seconds, with every other bench under 2. The three faults took 94 s of wall time. Runs of the same benches on this machine have varied by a fifth: the run of 73d9d7b took 109.5 minutes of CPU and that of 6858b23 90.6. On a 2-core machine the run would take about 50 minutes, its CPU time shared over two cores.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Seven decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.125%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%.
+
+The model, the sequencer and the datasheet have targets of their own. CI runs the model bench, the sequencer bench and the flow as benches of signoff/gopstimbias.toml.
+
+```
+make therapy          # the 0.5 s therapy train on the model with the sequencer: charges, mismatch, flag events, build/therapy_train.png
+make model-params     # the model bench at typ, written to model/params/typ.txt for the sequencer bench and the therapy train
+make sequencer-bench  # the sequencer's self-checking bench around the model and its reset test, in Icarus
+make flow             # the sequencer through the stock OpenROAD flow at the slow and fast corners
+make curves           # the datasheet's curves at typ, slow and fast, drawn into doc/
+```
 
 Two more targets run outside CI, and doc/crossings.md records what they gave.
 
@@ -106,7 +118,7 @@ make crossings       # each block's short benches at four crossings of process, 
 make startup-seeds   # the start-up over 40 seeds at every corner with the branch sources skewed by +-2%
 ```
 
-`make macro` on a fresh clone of commit f673abf took 6 min 19 s of wall time and 378 s of CPU at typ and printed the same figures as CI (phase error 1.37%, 80.7 uW, no flag pulse). doc/macro_pulse.png was drawn by `python3 -m measure.plot` from that run's macro.dat.
+`make macro` on a fresh clone of commit 177f29c took 8 min 35 s of wall time and 516 s of CPU at typ and printed the same figures as CI (phase error 1.37%, 80.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png was drawn by `python3 -m measure.plot` from an earlier run's macro.dat with the same figures (commit f673abf). `make therapy` on the same clone took 4 s and printed 19.727 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png.
 
 `make layout` draws build/gds/reference.gds and writes the simulated netlist build/pex/reference.spice, and `make layout-png` redraws doc/reference_layout.png.
 
@@ -117,9 +129,13 @@ make startup-seeds   # the start-up over 40 seeds at every corner with the branc
 | ip/ | one SPICE subcircuit a block, and the top netlist |
 | layout/ | the KLayout script of the reference, its picture script and the netlist fix-up after extraction |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, one a row of the specification, and the sequencer's d_cosim wrapper |
-| measure/ | Python measurements run after a bench (settling, trip crossing, phase charge, supply step, device stress) |
-| tests/ | pytest for the measurements, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tb/ | the sequencer's self-checking bench around the model, its reset test and their runner |
+| flow/ | the sequencer's OpenROAD flow script, its settings and constraints |
+| model/ | the real-number model, its agreement and therapy benches, and the parameters at typ |
+| benches/ | ngspice decks, one a row of the specification, the model's block runs and the sequencer's d_cosim wrapper |
+| measure/ | Python measurements run after a bench (settling, trip crossing, phase charge, supply step, device stress, model fit, therapy charges) |
+| tests/ | pytest for the measurements and the model, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the open list |
 | crossings/ | the configuration and script of the runs outside CI |
-| doc/ | design review table, failures met on the way, crossing record, proposal, plots |
+| datasheet/ | the decks, configuration and drawing script of the datasheet's curves |
+| doc/ | datasheet, design review table, failures met on the way, crossing record, proposal, plots |

@@ -1,0 +1,135 @@
+# gopstimbias datasheet
+
+gopstimbias is the stimulus-current reference and bias macro of an implantable closed-loop seizure-suppression chip in IHP SG13G2. It drives a programmable biphasic current of 20 + 2·code uA into an electrode pair of 10 to 30 kOhm, from an analog supply of 2.8 to 3.6 V over -20 to 85 C, with no trim. It powers down between seizure-triggered bursts and wakes in a few microseconds. A current-mode adaptor compares the delivered current with a 91% replica of the programmed current and raises FLAG when the chip's supply generator must give more voltage.
+
+The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rppd, held by a two-stage OTA), is mirrored by a cascoded bias block into a wide-swing cascode PMOS array of 25 units of 2 uA, and is steered to the electrodes by an H-bridge that grounds both electrodes and dumps the array current into the return leg between phases. The return leg runs through a 5 kOhm rppd sense resistor, which a static-current-free clocked comparator compares with a 1/11 replica of the array in ten times that resistance. A synthesised sequencer on the 1.2 V logic supply counts the wake-up, checks the flag and passes the phase requests.
+
+## Block diagram
+
+```
+          VDDA 2.8-3.6 V                                           VDDL 1.2 V
+              |                                                        |
+  reference --IREF 5 uA--> bias --VBP, VBC--> output_array --OUT--> h_bridge --E1, E2--> electrodes
+  (dVBE/R + VBE/R,            |                                |        |                 10-30 kOhm
+   two-stage OTA, start-up)   +--VBP, VBC--> adaptor            |       RET
+                                             1/11 replica, Rrep |        |
+                                             Rsense <-----------+--------+
+                                             latch comparator --FLAG-->
+  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag)   vddl_monitor
+                  ^                                              |
+                  +------ sequencer (rtl/sequencer.sv) <---------+
+                          clk, rst_n, enable, phase requests, code_in  --> ready, flag_out
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdda | supply | | analog supply, 2.8 to 3.6 V |
+| vddl | supply | | logic and level-shifter input supply, 1.08 to 1.32 V |
+| vss | supply | | the one ground of the macro |
+| e1, e2 | inout | VDDA | electrodes; grounded in power-down and between phases |
+| clk | input | VDDL | 1 MHz clock of the sequencer and the comparator |
+| rst_n | input | VDDL | asynchronous reset of the sequencer, active low |
+| enable | input | VDDL | wake request, synchronous to clk; low powers the macro down at once |
+| phase_a_req, phase_b_req | input | VDDL | anodic (E1 to E2) and cathodic (E2 to E1) phase requests, synchronous to clk |
+| code_in[3:0] | input | VDDL | amplitude code, sampled on the clock edge that sees enable high |
+| ready | output | VDDL | current settled and checked, phase requests obeyed |
+| flag_out | output | VDDL | delivered current below 91% of the programmed current, through a two-stage synchroniser |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA | 2.8 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| electrode load | 10 | 20 | 30 | kOhm |
+| clk | | 1 | | MHz |
+| code | 0 | 10 | 15 | |
+
+## Electrical characteristics
+
+Every figure below comes from the CI run of commit 177f29c on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them. No trim is applied anywhere.
+
+| parameter | conditions | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| output current | code 10, phase A, 20 kOhm | 35.93 | 39.45 | 43.66 | uA | 34 to 46 | output bench, extracted reference |
+| current at code 0 | 20 kOhm | 17.96 | 19.73 | 21.83 | uA | | make curves (f6091ea), extracted reference |
+| current at code 15 | 20 kOhm | 44.91 | 49.32 | 54.57 | uA | | make curves (f6091ea), extracted reference |
+| drift | -20 to 85 C, 2.8 to 3.6 V, against 27 C and 3.3 V | 0.255 | 0.286 | 0.340 | % | at most 5 | drift bench, extracted reference |
+| compliance | code 10, 2.8 V, 30 against 10 kOhm | 0.00100 | 0.00104 | 0.00122 | % | at most 3 | compliance bench, extracted reference |
+| compliance knee | code 10, 2.8 V, 1% below the 10 kOhm current | 2.249 | 2.293 | 2.335 | V load | | make curves (f6091ea), extracted reference |
+| wake-up | pd release to within 2% of final | 2.62 | 2.84 | 3.61 | us | at most 25 | wakeup bench, extracted reference |
+| start-up, 1 us VDDA ramp | from VDDA at 2.8 V | 2.14 | 2.82 | 3.02 | us | at most 25 | startup bench, extracted reference |
+| start-up, 1 ms VDDA ramp | from VDDA at 2.8 V | 0 | 0 | 0 | us | at most 25 | startup bench, extracted reference |
+| adaptor trip | code 10, share of the delivered current, mismatch off | 90.938 | 90.940 | 90.942 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 10, typ, sigma 0.38% | 90.19 | | 91.94 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 0, typ, sigma 0.63% | 89.44 | | 92.31 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
+| trip against the inputs' DC crossing | code 10, mismatch off | 0.014 | 0.029 | 0.043 | % | at most 1 | trip bench, extracted reference |
+| phase current error | one 50 us biphasic pulse, against 40 uA | 1.37 | 1.37 | 10.18 | % | at most 15 | macro bench with the sequencer, extracted reference |
+| charge balance | anodic against cathodic phase | 0.00025 | 0.00037 | 0.0014 | % | at most 1 (stretch) | macro bench, extracted reference |
+| flag pulses in a phase | | 0 | 0 | 0 | | 0 | macro bench, extracted reference |
+| active power | typ, less the delivered current | | 80.7 | | uW | at most 230 | macro bench, extracted reference |
+| power-down current | VDDA supply | 0.28 | 3.22 | 18.0 | nA | at most 100 at fast | powerdown bench, extracted reference |
+| reference loop phase margin | | 76.0 | 76.1 | 76.2 | deg | at least 45 | loop bench, extracted reference |
+| reference current | reference alone | 4.49 | 4.93 | 5.45 | uA | 4.25 to 5.75 | signoff/reference.toml, extracted |
+| supply step, departure | 300 mV in 1 us, down and up, code 10, phase A | 1.62 | 1.76 | 1.93 | % | at most 10 | supply_step bench, extracted reference |
+| supply step, recovery to 1% | same | 1.06 | 1.80 | 1.88 | us | at most 5 | supply_step bench, extracted reference |
+| electrode current, VDDL absent | VDDA ramp | | 4.0e-7 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
+| electrode current, VDDL 100 us late | VDDA ramp | | 0.0038 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
+| VDDL lost in phase A, to under 1 nA | | | 0.075 | | us | at most 5 | vddl bench, extracted reference (largest of the corners) |
+| model against transistors | code 10, 20 kOhm | 0.00016 | 0.0024 | 0.0086 | % | at most 2 | model bench, model and extracted reference |
+
+## Sequencer timing
+
+The sequencer is reset to power-down. The clock edge that sees enable high samples code_in and releases pd. The sequencer then counts 30 cycles while the bridge dumps the array current into the return leg, and ready rises once two flag samples through the synchroniser are clear, on the 32nd rising edge after the wake edge when the flag is clear from the start. With ready high, each phase request passes on the next rising edge of clk, one cycle late, and the two phases are never on together. A phase therefore lasts exactly as many cycles as its request.
+
+The controller must leave at least one idle cycle between the two phases of a pulse. A B request raised on the cycle that A is dropped starts a cycle late and ends on time, so phase B loses one cycle (0.2% of the charge of a 500 us phase). enable and the phase requests are synchronous to clk and hold each level for at least one clock period. enable low powers the macro down in the same instant, and rst_n low does the same asynchronously. comp_clk, the comparator's clock inside the macro, is the inverted clk while the macro is awake, so the comparator decides half a cycle away from every bridge change.
+
+| figure | value | limit | source |
+|---|---|---|---|
+| sequencer bench failures | 0 | 0 | sequencer bench around the model, Icarus |
+| outputs unknown after reset | 0 | 0 | reset test with every input unknown, Icarus |
+| route violations | 0 | 0 | stock OpenROAD flow, ihp-sg13g2, slow and fast corners |
+| worst setup slack | 299.7 ns | at least 0 | same, 1 MHz, 5% derate |
+| worst hold slack | 0.115 ns | at least 0 | same |
+
+The clock-gate latch that makes comp_clk borrows time on every cycle, since its enable starts on the edge that opens it, and OpenSTA reports a borrowing latch with a slack of zero. The setup figure counts that latch by the time that it can still borrow before it closes, and every other endpoint by its plain slack.
+
+## Curves
+
+The curves were drawn by `make curves` (datasheet/draw.py), run once on commit f6091ea, whose circuits and benches are those of the CI run, at the three corners with the reference extracted. The therapy train is the model, drawn by `make therapy` on the fresh clone of 177f29c, and the layout picture comes from `make layout-png`.
+
+| | |
+|---|---|
+| ![current against code](current_vs_code.png) | ![current against temperature and VDDA](current_drift.png) |
+| ![compliance](compliance.png) | ![wake-up](wakeup.png) |
+| ![adaptor trip search](trip.png) | ![supply step](supply_step.png) |
+| ![therapy train on the model](therapy_train.png) | ![reference layout](reference_layout.png) |
+
+Current against code rises in equal steps of 1.80, 1.97 and 2.18 uA at slow, typ and fast, and departs from 20 + 2·code by up to 10.2% at slow, the untrimmed spread of the rppd sheet resistance. Against temperature the current bows by at most 0.3%, and against VDDA it moves by 0.05%. The compliance knee lies at 52 to 66 kOhm at 2.8 V, well beyond the 30 kOhm load. At wake-up the dumped current overshoots to 106, 116 and 123% of its final value at slow, typ and fast before it settles, which happens before any phase can start. The trip plot shows the bench's search by halving at typ, the supply-step plot the load current through the 300 mV steps, and the therapy plot the 200 pulses of `make therapy` with the first one enlarged.
+
+## Therapy train
+
+`make therapy` runs the model, with the sequencer driving it, through 200 biphasic pulses of 500 us phases at a 2.5 ms period (0.5 s), code 10 into 20 kOhm at 3.3 V and 27 C, with the model's parameters from the model bench at typ (model/params/typ.txt, written by `make model-params`). On a fresh clone of commit 177f29c it gave 19.727 nC in every phase, a largest charge mismatch below 1e-11%, no flag events and a run of 1.7 s of wall time. The model's stepwise current makes the two charges equal by construction, so the train checks the sequencing (phase lengths, the interphase gap, no overlap), and the charge balance of the circuit is the macro bench's row above.
+
+## Real-number model
+
+model/gopstimbias_model.sv reads like its equations. The current at a code is the straight line through the array's currents at codes 0 and 15 into the sense resistor, scaled by the reference current's dependence on temperature (a parabola through -20, 32.5 and 85 C) and on VDDA (a straight line through 2.8 and 3.6 V), lowered by the array's output conductance and cut by a square-law knee below its saturation headroom. The delivered current solves the load line through the load, the sense resistor and the switches. It wakes as a delayed first-order step from pd release, and FLAG is decided on each rising edge of comp_clk by comparing the return-leg current with the replica's share of the programmed current. The model bench (measure/model.py) fits every parameter from block runs at the corner being judged and compares the model with the output bench's macro run at code 10 into 20 kOhm, a point that no fit uses. The model leaves out the wake-up overshoot of the dumped current, the comparator's own offset (the trip's gap to the DC crossing, at most 0.043%) and any noise.
+
+## Device stress
+
+The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at fast (3.6 V, 85 C) and prints the largest terminal voltages of any MOS device. They are 3.71 V |VGS|, 3.71 V |VGD| and 4.01 V |VDS|, against the 3.3 V rating of the process and the 3.6 V at which the kit's IO cells use the same devices. The 4.01 V is the adaptor's tail node, which sits 0.4 V below ground for about 40 ns while VDDA ramps through 0.9 V at power-up. The others are nodes of logic stacks, latch outputs and the bias cascode line that control edges kick 20 to 110 mV beyond a rail for a few ns. Devices that hold the full supply for long times use the rated lengths. These rows are stretch rows and stay open (signoff/pending).
+
+## Not verified
+
+- Noise. ngspice has no periodic noise analysis, its devices are silent in transient, and no .noise estimate of the clocked comparator was made.
+- Mismatch at the slow and fast corners. The 40-seed runs are at typ only.
+- The trip bench at the crossings of process, passives, supply and temperature (doc/crossings.md ran every other short bench there, with the first comparator).
+- A supply step from the flagged state, with the array out of compliance.
+- An enable pulse shorter than one clock period, and a direct A-to-B handover on the transistors.
+- Antenna and density rules of the reference layout, and any layout of the other blocks, which are simulated as schematics with estimated wire loads.
+- DRC and LVS of the sequencer's routed layout, and an equivalence check of its netlist.
+- Electrode models other than a resistor (no double-layer capacitance).
+- Ageing and the long-term stress of devices above their 3.3 V rating.
