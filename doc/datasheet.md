@@ -50,7 +50,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 177f29c on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them. No trim is applied anywhere.
+Every figure below comes from the CI run of commit 177f29c on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
