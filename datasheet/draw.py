@@ -42,18 +42,6 @@ def run_folder(root, bench, corner):
     return found[0]
 
 
-def columns(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[1]} columns under a header of {len(header)}")
-    return {name: data[:, index] for index, name in enumerate(header)}
-
-
 def new_figure(rows=1, across=1, **options):
     return plt.subplots(rows, across, figsize=SIZE, dpi=DPI, **options)
 
@@ -79,7 +67,8 @@ def draw_code(root, out):
     figure, axes = new_figure()
     notes = []
     for corner in CORNERS:
-        sweep = columns(os.path.join(run_folder(root, "code_sweep", corner), "code_sweep.dat"))
+        sweep = load(os.path.join(run_folder(root, "code_sweep", corner), "code_sweep.dat"), ["iout_ua"],
+                     scale="code")
         code, current = sweep["code"], sweep["iout_ua"]
         steps = np.diff(current)
         if np.any(steps <= 0):
@@ -110,8 +99,8 @@ def draw_drift(root, out):
     notes = []
     for corner in CORNERS:
         folder = run_folder(root, "drift_sweep", corner)
-        temp = columns(os.path.join(folder, "temp_sweep.dat"))
-        supply = columns(os.path.join(folder, "supply_sweep.dat"))
+        temp = load(os.path.join(folder, "temp_sweep.dat"), ["iout_ua"], scale="temp-sweep")
+        supply = load(os.path.join(folder, "supply_sweep.dat"), ["iout_ua"], scale="v-sweep")
         nominal = float(np.interp(3.3, supply["v-sweep"], supply["iout_ua"]))
         temp_pct = (temp["iout_ua"] / nominal - 1) * 100
         supply_pct = (supply["iout_ua"] / nominal - 1) * 100

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from datasheet import draw
-from measure.core import MeasureError
+from measure.core import MeasureError, load
 
 
 def staircase(levels):
@@ -36,4 +36,4 @@ def test_truncated_curve_file_fails(tmp_path):
     path = tmp_path / "code_sweep.dat"
     path.write_text("code iout_ua\n0 19.7\n1 21.7\n2 23\n3\n")
     with pytest.raises(MeasureError):
-        draw.columns(str(path))
+        load(str(path), ["iout_ua"], scale="code")
