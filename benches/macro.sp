@@ -13,9 +13,9 @@ Vrst      rst_src 0 pwl(0 0 2u 0 2.01u {vdd_logic})
 Rrst      rst_src rst_n 1k
 Venable   enable_src 0 pwl(0 0 5u 0 5.01u {vdd_logic})
 Renable   enable_src enable 1k
-Vreq_a    req_a_src 0 pwl(0 0 45u 0 45.01u {vdd_logic} 95u {vdd_logic} 95.01u 0)
+Vreq_a    req_a_src 0 pwl(0 0 34u 0 34.01u {vdd_logic} 84u {vdd_logic} 84.01u 0)
 Rreq_a    req_a_src phase_a_req 1k
-Vreq_b    req_b_src 0 pwl(0 0 100u 0 100.01u {vdd_logic} 150u {vdd_logic} 150.01u 0)
+Vreq_b    req_b_src 0 pwl(0 0 85u 0 85.01u {vdd_logic} 135u {vdd_logic} 135.01u 0)
 Rreq_b    req_b_src phase_b_req 1k
 
 * code_in = 10
@@ -47,7 +47,7 @@ Rload e1 e2 20k
 .control
 set num_threads=1
 save v(vdda) i(Vdda) v(e1) v(e2) v(flag) v(ready) v(phase_a) v(phase_b)
-tran 50n 165u
+tran 50n 140u
 
 set wr_singlescale
 set wr_vecnames

@@ -63,13 +63,12 @@ Brel   rel 0 V={i(Vmeter)*1e4/max(v(iload_hold), 1e-3)}
 * is short of the trip) and down if it is low. The load servo follows it from 550 to 950 ns
 * and holds still from 50 ns before each decision to 550 ns after it, so every decision sees
 * a fixed load.
-* Seven decisions from 91% cover 83.1 to 98.9% and end on a bracket of 0.125%.
+* Six decisions from 91% cover 83.25 to 98.75% and end on a bracket of 0.25%.
 Vsearch searching 0 pwl(0 0 {tfirst-0.45u} 0 {tfirst-0.45u+1n} 1)
 Vupdate update 0 pulse(0 1 {tfirst+500n} 1n 1n 48n 1u)
 Vstep   step   0 pwl(0 {first_step} {tfirst+0.9u} {first_step} {tfirst+1.1u} {first_step/2}
 + {tfirst+1.9u} {first_step/2} {tfirst+2.1u} {first_step/4} {tfirst+2.9u} {first_step/4} {tfirst+3.1u} {first_step/8}
-+ {tfirst+3.9u} {first_step/8} {tfirst+4.1u} {first_step/16} {tfirst+4.9u} {first_step/16} {tfirst+5.1u} {first_step/32}
-+ {tfirst+5.9u} {first_step/32} {tfirst+6.1u} {first_step/64})
++ {tfirst+3.9u} {first_step/8} {tfirst+4.1u} {first_step/16} {tfirst+4.9u} {first_step/16} {tfirst+5.1u} {first_step/32})
 Bmove  0 moved I={v(searching)*v(update)*tanh((v(flag)-0.5*vdd_logic)/0.05)*v(step)*1p/49n}
 Cmove  moved 0 1p
 Rmove  moved 0 1T
@@ -102,10 +101,10 @@ Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag 
 .control
 set num_threads=1
 save i(Vmeter) v(flag) v(xdut.xadaptor.vsense) v(xdut.xadaptor.vreplica) v(raising) v(searching) v(comp_clk) v(target) v(ramp)
-* to 6.6 us after tfirst: the flag of the seventh decision is read 400 ns after its edge.
+* to 5.6 us after tfirst: the flag of the sixth decision is read 400 ns after its edge.
 * The largest step is 100 ns, since the quiet wake-up does not need the 20 ns that the print
 * step would impose; every edge is a breakpoint of its source.
-tran 20n 22.1u 0 100n
+tran 20n 21.1u 0 100n
 
 set wr_singlescale
 set wr_vecnames

@@ -40,30 +40,23 @@ save v(vdda) v(vddl) v(e1) v(e2)
 * The largest step is 100 ns in every case, in place of the 20 ns that the print step gives: the
 * supply ramps take 1 us or more and the currents measured here are static leakage.
 
-* a) VDDL absent while VDDA ramps in 10 us
+* a) VDDL absent while VDDA ramps in 10 us, and b) VDDL 100 us late, pd following it
+* Until VDDL rises at 100 us the late case is the absent one, so one run gives both figures.
 alterparam t_vdda=10u
 alterparam t_vddl=100u
 alterparam vddl_start=0
-alterparam vddl_end=0
+alterparam vddl_end=1
 alterparam pd_on=1
 alterparam phase_a_on=0
 reset
-tran 20n 100u 0 100n
-let ie = abs(v(e1) - v(e2)) / 20k
-meas tran absent_max max ie from=10u to=100u
-let absent_na = absent_max * 1e9
-if vecmax(time) > 99.9u
-  echo "absent_na = $&absent_na"
-end
-
-* b) VDDL 100 us late, pd following it
-alterparam vddl_end=1
-reset
 tran 20n 150u 0 100n
 let ie = abs(v(e1) - v(e2)) / 20k
+meas tran absent_max max ie from=10u to=100u
 meas tran late_max max ie from=0 to=150u
+let absent_na = absent_max * 1e9
 let late_na = late_max * 1e9
 if vecmax(time) > 149.9u
+  echo "absent_na = $&absent_na"
   echo "late_na = $&late_na"
 end
 

@@ -29,7 +29,7 @@ READ_WINDOW = (-550e-9, -50e-9)
 KNEE_DROOP = 0.01
 
 # views: the trip bench from its reference window on, the supply step bench round its edges
-TRIP_VIEW = (8e-6, 22.1e-6)
+TRIP_VIEW = (8e-6, 21.1e-6)
 STEP_VIEW = (15e-6, 40e-6)
 STEP_SETTLED = (18e-6, 20e-6)
 

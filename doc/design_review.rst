@@ -35,7 +35,7 @@ where that coverage is still missing. Figures come from the configuration
      - The trip is a share of the current that the same run delivers at the
        40 uA code within compliance before the load rises.
      - ``measure/trip.py`` and its test with a comparator that flags below
-       90.95% of 44 uA, which the bench's search brackets within 0.125%;
+       90.95% of 44 uA, which the bench's search brackets within 0.25%;
        trip bench at every corner.
    * - 3
      - Comparator kickback into unequal source resistances. Each decision
@@ -183,11 +183,13 @@ changes. The faults below stood. Figures are schematic figures.
      - Device stress comes from its own 26 us bench at fast, the macro and
        power-down benches save only what their figures read, and every
        transient-only bench solves with KLU. The VDDL bench runs at first
-       order only in the case that needs it, with a 100 ns largest step.
-       The trip bench holds the load still at each decision and halves its
-       step between decisions, so seven decisions 2 us after the load has
-       swung bracket the trip within 0.125%, with the clock stopped while
-       the load swings and settles.
+       order only in the case that needs it, with a 100 ns largest step,
+       and takes the VDDL-absent figure from the first 100 us of the late
+       case. The trip bench holds the load still at each decision and
+       halves its step between decisions, so six decisions 2 us after the
+       load has swung bracket the trip within 0.25%, with the clock stopped
+       while the load swings and settles. The macro bench requests each
+       phase 2.5 us after ready and ends 4 us after phase B.
      - the README records the wall and CPU time of the final CI run.
    * - 15
      - Gate line kicked 0.5 V above VDDA at each wake-up through the Miller

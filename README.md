@@ -99,7 +99,7 @@ The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), I
 
 The CI run of commit 177f29c on a clean clone took 14 min 32 s of wall time on 8 cores and 97.9 minutes of CPU time (5,846 s user and 27 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to 91 minutes: the trip bench 54 (83 runs of about 39 s), the macro bench 22, the VDDL bench 3.5, the model bench 2.2 (3 corners), the flow 0.8 and the sequencer bench a few seconds, with every other bench under 2. The three faults took 94 s of wall time. Runs of the same benches on this machine have varied by a fifth: the run of 73d9d7b took 109.5 minutes of CPU and that of 6858b23 90.6. On a 2-core machine the run would take about 50 minutes, its CPU time shared over two cores.
 
-The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Seven decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.125%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%.
+The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%.
 
 The model, the sequencer and the datasheet have targets of their own. CI runs the model bench, the sequencer bench and the flow as benches of signoff/gopstimbias.toml.
 

@@ -151,3 +151,11 @@ A truncation tolerance of 30 in place of ngspice's 7 cut a trip run at typ from 
 ## Flow's latch gives no setup slack in OpenSTA
 
 OpenSTA reports a latch that borrows time with a slack of exactly zero, and the clock-gate latch always borrows, since its enable starts on the edge that opens it. The flow's own setup metric is therefore 0 at both corners. flow/final_timing.tcl counts that latch by the time it can still borrow before it closes (499.8 ns allowed, 200.1 ns borrowed at slow), and every other endpoint by its plain slack.
+
+## CI over its CPU budget on a slow day
+
+A second clean-clone CI run of the same benches (commit d989e78, whose only change from 177f29c was the datasheet's drawing script) took 127.6 minutes of CPU and 18 min 16 s of wall time, against 97.9 minutes and 14 min 32 s for 177f29c, with the same figures to every digit. Every bench took about 30% longer, so the machine was slower, not the work larger. Three benches were made cheaper:
+
+- The VDDL bench ran the VDDL-absent case on its own, although it is the first 100 us of the late case, whose VDDL stays at zero until then. One run now gives both figures, and they are the same to every digit (typ, slow and fast). A corner now takes about 60 s in place of 70 to 115 s.
+- The trip bench searches with six decisions in place of seven, so it ends 1 us sooner. Each decision costs about a tenth of a run's iterations (1,557 of 15,208 at typ). The bracket is 0.25% and still covers 83.25 to 98.75%, and the trip at typ, slow and fast moved from 90.94 to 90.88% (the middle of the wider bracket). A larger truncation tolerance and a slower load servo were also tried. The first stalled seeds, as noted above, and the second saved nothing, since the comparator's clock edges and decisions set the steps.
+- The macro bench requests phase A 2.5 us after ready, leaves 1 us between the phases, and ends 4 us after phase B, so its transient is 140 us instead of 165 us. ready rises at 31.5 us at every corner.
