@@ -2,7 +2,7 @@
 
 The curves are simulations of the macro with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, schematic, reference extracted for short. Each is run at the three process corners of the specification, typ (tt, 3.3 V, 27 C), slow (ss and wcs passives, 2.8 V, -20 C) and fast (ff and bcs passives, 3.6 V, 85 C), with mismatch off. The therapy train and the reference layout are drawn elsewhere.
 
-`make curves` runs everything and draws the PNGs into doc/. It runs two `signoff sim` calls on datasheet/curves.toml, which includes signoff/gopstimbias.toml and adds the three sweeps of this folder, and then `python3 -m datasheet.draw build/curves doc`. The run folders are build/curves/corners and build/curves/compliance. On this machine it took 2 min 12 s of wall time and 388 s of CPU time with three runs at once (`/usr/bin/time -v make curves`).
+`make curves` runs everything and draws the PNGs into doc/. It runs two `signoff sim` calls on datasheet/curves.toml, which includes signoff/gopstimbias.toml and adds the three sweeps of this folder, and then `python3 -m datasheet.draw build/curves doc`. The run folders are build/curves/corners and build/curves/compliance. On this machine it took 2 min 12 s of wall time and 388 s of CPU time with three runs at once (`/usr/bin/time -v make curves`), and 2 min 36 s and 449 s of user time at commit c2a4087, whose trip bench searches with six decisions. Every curve but the trip's came out the same at c2a4087, and doc/trip.png is that run's.
 
 ## Curves
 
@@ -37,8 +37,8 @@ All figures are from `make curves` (schematic, reference extracted). The source 
 | load at the knee | 65.7 | 58.7 | 52.1 | kOhm | compliance_sweep, compliance.png |
 | wake-up to within 2% | 3.61 | 2.84 | 2.62 | us | wakeup, wakeup.png |
 | peak of the dumped current | 106 | 116 | 123 | % of final | wakeup, wakeup.png |
-| adaptor trip | 90.94 | 90.94 | 90.94 | % | trip |
-| current at the trip | 32.67 | 35.88 | 39.70 | uA | trip, trip.png at typ |
+| adaptor trip | 90.88 | 90.88 | 90.88 | % | trip (c2a4087) |
+| current at the trip | 32.65 | 35.85 | 39.67 | uA | trip (c2a4087), trip.png at typ |
 | largest departure through the supply step | 1.93 | 1.76 | 1.62 | % | supply_step, supply_step.png |
 | recovery to within 1% | 1.88 | 1.80 | 1.06 | us | supply_step |
 
