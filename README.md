@@ -44,12 +44,12 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | startup_fast_ramp | startup.fast_ramp_us | max 25 | 2.817 | 3.021 | 2.138 | us | extracted reference | met |
 | startup_slow_ramp | startup.slow_ramp_us | max 25 | 0 | 0 | 0 | us | extracted reference | met |
 | powerdown_current | powerdown.idd_na | max 100 | 3.218 | 0.2782 | 18.01 | nA | extracted reference | met |
-| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.94 | 90.94 | 90.94 | % | extracted reference | met |
-| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.19 to 91.94, sigma 0.376 |  |  | % | extracted reference | met |
+| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.88 | 90.88 | 90.88 | % | extracted reference | met |
+| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.12 to 91.88, sigma 0.377 |  |  | % | extracted reference | met |
 | function_typ | macro.phase_error_pct | max 15 | 1.369 |  |  | % | extracted reference | met |
 | function | macro.phase_error_pct | max 15 | 1.369 | 10.18 | 9.138 | % | extracted reference | met |
 | active_power | macro.active_uw | max 230 | 80.66 |  |  | uW | extracted reference | met |
-| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003666 | 0.001437 | 0.0002488 | % | extracted reference | met (stretch) |
+| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003307 | 0.0007546 | 0.0001386 | % | extracted reference | met (stretch) |
 | reference_loop_stability | loop.phase_margin_deg | min 45 | 76.13 | 76.03 | 76.22 | deg | extracted reference | met |
 | model_agreement | model.error_pct | max 2 | 0.00241 | 0.000164 | 0.00863 | % | model against extracted reference | met |
 | sequencer_bench | sequencer.failures | max 0 | 0 |  |  |  | logic (Icarus, around the model) | met |
@@ -64,15 +64,15 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | vddl_loss_current | vddl.loss_na | max 1 | 1.355e-10 | 8.191e-11 | 4.377e-11 | nA | extracted reference | met |
 | supply_step_departure | supply_step.departure_pct | max 10 | 1.758 | 1.928 | 1.620 | % | extracted reference | met |
 | supply_step_recovery | supply_step.recovery_us | max 5 | 1.803 | 1.884 | 1.063 | us | extracted reference | met |
-| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.0287 | 0.0139 | 0.0434 | % | extracted reference | met |
-| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.44 to 92.31, sigma 0.630 |  |  | % | extracted reference | met |
-| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.630 |  |  | % | extracted reference | met |
+| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.0281 | 0.0482 | 0.0068 | % | extracted reference | met |
+| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.38 to 92.37, sigma 0.642 |  |  | % | extracted reference | met |
+| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.642 |  |  | % | extracted reference | met |
 | stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
 | stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
 | stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | extracted reference | missed (stretch) |
 | reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.450 | uA | extracted reference alone | met |
 
-Every figure comes from the CI run of commit 177f29c on a clean clone (.ci/run, which ran pytest, 58 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS, with all 29 rows met and its three planted faults caught (the swapped array bits by model_agreement at 9.08 to 9.09%, the compensation capacitor on the gate line by supply_step_departure at 45 to 60%, and the registered power-down by sequencer_bench with 44 failures). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, now lists only the stress rows, which are stretch rows and gate nothing. doc/datasheet.md carries the same figures with their minimum, typical and maximum.
+Every figure comes from the CI run of commit 93e24c6 on a clean clone (.ci/run, which ran pytest, 58 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS, with all 29 rows met and its three planted faults caught (the swapped array bits by model_agreement at 9.08 to 9.09%, the compensation capacitor on the gate line by supply_step_departure at 45 to 60%, and the registered power-down by sequencer_bench with 44 failures). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, now lists only the stress rows, which are stretch rows and gate nothing. doc/datasheet.md carries the same figures with their minimum, typical and maximum.
 
 The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
@@ -97,9 +97,9 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit 177f29c on a clean clone took 14 min 32 s of wall time on 8 cores and 97.9 minutes of CPU time (5,846 s user and 27 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to 91 minutes: the trip bench 54 (83 runs of about 39 s), the macro bench 22, the VDDL bench 3.5, the model bench 2.2 (3 corners), the flow 0.8 and the sequencer bench a few seconds, with every other bench under 2. The three faults took 94 s of wall time. Runs of the same benches on this machine have varied by a fifth: the run of 73d9d7b took 109.5 minutes of CPU and that of 6858b23 90.6. On a 2-core machine the run would take about 50 minutes, its CPU time shared over two cores.
+The CI run of commit 93e24c6 on a clean clone took 12 min 21 s of wall time on 8 cores and 83.7 minutes of CPU time (5,001 s user and 23 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to about 77 minutes: the trip bench 45 (83 runs of about 33 s), the macro bench 18, the VDDL bench 3, the model bench 2 (3 corners), the flow 0.8 and the sequencer bench under a second, with every other bench under 2.5. The three faults took 66 s of wall time. The time of one run on this machine varies by about a third with the machine's speed. Before the trip, macro and VDDL benches were made cheaper (doc/failures.md), the same benches took 97.9 minutes of CPU on commit 177f29c and 127.6 minutes on d989e78, which is over the budget, with the same figures to every digit. On a 2-core machine the run of 93e24c6 would take about 45 minutes, its CPU time shared over two cores.
 
-The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%.
+The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 
 The model, the sequencer and the datasheet have targets of their own. CI runs the model bench, the sequencer bench and the flow as benches of signoff/gopstimbias.toml.
 
@@ -118,7 +118,7 @@ make crossings       # each block's short benches at four crossings of process, 
 make startup-seeds   # the start-up over 40 seeds at every corner with the branch sources skewed by +-2%
 ```
 
-`make macro` on a fresh clone of commit 177f29c took 8 min 35 s of wall time and 516 s of CPU at typ and printed the same figures as CI (phase error 1.37%, 80.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png was drawn by `python3 -m measure.plot` from an earlier run's macro.dat with the same figures (commit f673abf). `make therapy` on the same clone took 4 s and printed 19.727 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png.
+`make macro` on a fresh clone of commit 93e24c6 took 5 min 30 s of wall time and 332 s of CPU at typ and printed the same figures as CI (phase error 1.37%, 80.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png is that run's build/macro_pulse.png. `make therapy` on the same clone took about 4 s and printed 19.727 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png, the same picture as the run of 177f29c.
 
 `make layout` draws build/gds/reference.gds and writes the simulated netlist build/pex/reference.spice, and `make layout-png` redraws doc/reference_layout.png.
 

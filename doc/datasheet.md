@@ -50,7 +50,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 177f29c on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere.
+Every figure below comes from the CI run of commit 93e24c6 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -63,12 +63,12 @@ Every figure below comes from the CI run of commit 177f29c on a clean clone (`.c
 | wake-up | pd release to within 2% of final | 2.62 | 2.84 | 3.61 | us | at most 25 | wakeup bench, extracted reference |
 | start-up, 1 us VDDA ramp | from VDDA at 2.8 V | 2.14 | 2.82 | 3.02 | us | at most 25 | startup bench, extracted reference |
 | start-up, 1 ms VDDA ramp | from VDDA at 2.8 V | 0 | 0 | 0 | us | at most 25 | startup bench, extracted reference |
-| adaptor trip | code 10, share of the delivered current, mismatch off | 90.938 | 90.940 | 90.942 | % | 85 to 97 | trip bench, extracted reference |
-| adaptor trip, 40 seeds | code 10, typ, sigma 0.38% | 90.19 | | 91.94 | % | 85 to 97 | trip bench, extracted reference |
-| adaptor trip, 40 seeds | code 0, typ, sigma 0.63% | 89.44 | | 92.31 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
-| trip against the inputs' DC crossing | code 10, mismatch off | 0.014 | 0.029 | 0.043 | % | at most 1 | trip bench, extracted reference |
+| adaptor trip | code 10, share of the delivered current, mismatch off | 90.875 | 90.877 | 90.879 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 10, typ, sigma 0.38% | 90.12 | | 91.88 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 0, typ, sigma 0.64% | 89.38 | | 92.37 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
+| trip against the inputs' DC crossing | code 10, mismatch off | 0.0068 | 0.028 | 0.048 | % | at most 1 | trip bench, extracted reference |
 | phase current error | one 50 us biphasic pulse, against 40 uA | 1.37 | 1.37 | 10.18 | % | at most 15 | macro bench with the sequencer, extracted reference |
-| charge balance | anodic against cathodic phase | 0.00025 | 0.00037 | 0.0014 | % | at most 1 (stretch) | macro bench, extracted reference |
+| charge balance | anodic against cathodic phase | 0.00014 | 0.00033 | 0.00075 | % | at most 1 (stretch) | macro bench, extracted reference |
 | flag pulses in a phase | | 0 | 0 | 0 | | 0 | macro bench, extracted reference |
 | active power | typ, less the delivered current | | 80.7 | | uW | at most 230 | macro bench, extracted reference |
 | power-down current | VDDA supply | 0.28 | 3.22 | 18.0 | nA | at most 100 at fast | powerdown bench, extracted reference |
@@ -99,7 +99,7 @@ The clock-gate latch that makes comp_clk borrows time on every cycle, since its 
 
 ## Curves
 
-The curves were drawn by `make curves` (datasheet/draw.py), run once on commit f6091ea, whose circuits and benches are those of the CI run, at the three corners with the reference extracted. The therapy train is the model, drawn by `make therapy` on the fresh clone of 177f29c, and the layout picture comes from `make layout-png`.
+The curves were drawn by `make curves` (datasheet/draw.py) at the three corners with the reference extracted, on commit f6091ea and again on c2a4087, whose circuits and benches are those of the CI run. Every curve but the trip's came out the same both times, and the trip plot is from c2a4087. The therapy train is the model, drawn by `make therapy` on the fresh clone of 93e24c6, and the layout picture comes from `make layout-png`.
 
 | | |
 |---|---|
@@ -112,11 +112,11 @@ Current against code rises in equal steps of 1.80, 1.97 and 2.18 uA at slow, typ
 
 ## Therapy train
 
-`make therapy` runs the model, with the sequencer driving it, through 200 biphasic pulses of 500 us phases at a 2.5 ms period (0.5 s), code 10 into 20 kOhm at 3.3 V and 27 C, with the model's parameters from the model bench at typ (model/params/typ.txt, written by `make model-params`). On a fresh clone of commit 177f29c it gave 19.727 nC in every phase, a largest charge mismatch below 1e-11%, no flag events and a run of 1.7 s of wall time. The model's stepwise current makes the two charges equal by construction, so the train checks the sequencing (phase lengths, the interphase gap, no overlap), and the charge balance of the circuit is the macro bench's row above.
+`make therapy` runs the model, with the sequencer driving it, through 200 biphasic pulses of 500 us phases at a 2.5 ms period (0.5 s), code 10 into 20 kOhm at 3.3 V and 27 C, with the model's parameters from the model bench at typ (model/params/typ.txt, written by `make model-params`). On a fresh clone of commit 93e24c6 it gave 19.727 nC in every phase, a largest charge mismatch below 1e-11%, no flag events and a run of 1.7 s of wall time. The model's stepwise current makes the two charges equal by construction, so the train checks the sequencing (phase lengths, the interphase gap, no overlap), and the charge balance of the circuit is the macro bench's row above.
 
 ## Real-number model
 
-model/gopstimbias_model.sv reads like its equations. The current at a code is the straight line through the array's currents at codes 0 and 15 into the sense resistor, scaled by the reference current's dependence on temperature (a parabola through -20, 32.5 and 85 C) and on VDDA (a straight line through 2.8 and 3.6 V), lowered by the array's output conductance and cut by a square-law knee below its saturation headroom. The delivered current solves the load line through the load, the sense resistor and the switches. It wakes as a delayed first-order step from pd release, and FLAG is decided on each rising edge of comp_clk by comparing the return-leg current with the replica's share of the programmed current. The model bench (measure/model.py) fits every parameter from block runs at the corner being judged and compares the model with the output bench's macro run at code 10 into 20 kOhm, a point that no fit uses. The model leaves out the wake-up overshoot of the dumped current, the comparator's own offset (the trip's gap to the DC crossing, at most 0.043%) and any noise.
+model/gopstimbias_model.sv reads like its equations. The current at a code is the straight line through the array's currents at codes 0 and 15 into the sense resistor, scaled by the reference current's dependence on temperature (a parabola through -20, 32.5 and 85 C) and on VDDA (a straight line through 2.8 and 3.6 V), lowered by the array's output conductance and cut by a square-law knee below its saturation headroom. The delivered current solves the load line through the load, the sense resistor and the switches. It wakes as a delayed first-order step from pd release, and FLAG is decided on each rising edge of comp_clk by comparing the return-leg current with the replica's share of the programmed current. The model bench (measure/model.py) fits every parameter from block runs at the corner being judged and compares the model with the output bench's macro run at code 10 into 20 kOhm, a point that no fit uses. The model leaves out the wake-up overshoot of the dumped current, the comparator's own offset (the trip's gap to the DC crossing, at most 0.048%) and any noise.
 
 ## Device stress
 
