@@ -1,6 +1,6 @@
 * electrode H-bridge with dump switch and phase decode
 
-.subckt h_bridge vdda vss pd_b phase_a_h phase_b_h out e1 e2 ret
+.subckt h_bridge vdda vss pd_b phase_a_h phase_b_h out e1 e2 ret active
 
 * input inverters
 Xpa_n_p pa_n phase_a_h vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ logic PMOS, rated length for full supply
@@ -81,6 +81,10 @@ Xidle_p1 idle_m a_req vdda   vdda sg13_hv_pmos w=2u l=0.5u ng=1
 Xidle_p2 idle   b_req idle_m vdda sg13_hv_pmos w=2u l=0.5u ng=1
 Xidle_n1 idle   a_req vss    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 Xidle_n2 idle   b_req vss    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+* phase state back to the logic, high while a phase switch is requested
+Xactive_p active idle vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+Xactive_n active idle vss  vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * phase A path, out to e1 and e2 to ret
 * The top switch is a transmission gate because out sits below 1 V at light loads,
