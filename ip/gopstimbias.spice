@@ -17,7 +17,7 @@ Xmonitor    vdda vddl vss vddl_low vddl_monitor
 Xref    vdda vss pd_h pd_b_h iref ota_out ota_out reference
 Xbias   vdda vss pd_h pd_b_h iref vbp vbc bias
 Xarray  vdda vbp vbc codeh3 codeh2 codeh1 codeh0 codeh3_b codeh2_b codeh1_b codeh0_b out output_array
-Xbridge vdda vss pd_b_h phase_a_h phase_b_h out e1 e2 ret active_h h_bridge
+Xbridge vdda vss pd_b_h phase_a_h phase_b_h out e1 e2 ret active_h vbp h_bridge
 
 * adaptor and flag back to VDDL
 Xadaptor vdda vss ret vbp vbc codeh3 codeh2 codeh1 codeh0 codeh3_b codeh2_b codeh1_b codeh0_b comp_clk_h flag_h flag_h_b adaptor
