@@ -47,32 +47,39 @@ tran 100n 5m 0 2u
 let ie = i(Vmeter)
 let ie_abs = abs(ie)
 
-* request at the bridge, phase current, and the current's first fall below 1 nA after it
+* request at the bridge and the phase current after it
 meas tran vdda_level find v(vdda) at=20u
 let half = vdda_level / 2
 meas tran t_request when v(xdut.phase_a_h)=$&half rise=1
 let t_phase = t_request + 100u
 meas tran phase_i find ie at=$&t_phase
-let t_off = tstop
-meas tran t_off when ie=1e-9 fall=1 td=$&t_phase
+meas tran phase_on_v find v(phase_on) at=4.9m
+
+* first step below 1 nA once the phase is on, or the end of the run
+* The search works on the vectors and not with a measure, so that a phase that the guard
+* never ends gives the run's length and not a failed measure.
+let below = (ie_abs lt 1e-9) * (time gt t_phase)
+let t_off = vecmin(time + (1 - below) * tstop)
+if t_off gt tstop
+  let t_off = tstop
+end
 let guard_time_ms = (t_off - t_request) * 1e3
 
-* largest current from 10 us after the guard acted to the end
-let t_after = t_off + 10u
-meas tran after_max max ie_abs from=$&t_after to=$&tstop
-let guard_current_na = after_max * 1e9
+* largest current from 10 us after the guard acted to the end, or the last current if it never did
+let late = time gt (t_off + 10u)
+let guard_current_na = vecmax(ie_abs * late) * 1e9
+if t_off gt tstop - 20u
+  let guard_current_na = ie_abs[length(ie_abs) - 1] * 1e9
+end
 
 * only a run that reached the end with the full current in the phase counts
 let phase_ua = phase_i * 1e6
-meas tran phase_on_v find v(phase_on) at=4.9m
 echo "phase_ua = $&phase_ua"
 echo "phase_on_v = $&phase_on_v"
-if vecmax(time) > tstop - 1u
-  if phase_i > 1u
+if vecmax(time) gt tstop - 1u
+  if phase_i gt 1u
     echo "guard_time_ms = $&guard_time_ms"
-    if t_off < tstop - 20u
-      echo "guard_current_na = $&guard_current_na"
-    end
+    echo "guard_current_na = $&guard_current_na"
   end
 end
 .endc
