@@ -11,7 +11,7 @@ Xpb_n_n pb_n phase_b_h vss  vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 * phase guard
 * The timer runs while either raw request is on and resets only when both are off, so a
 * guarded phase stays idle until its request falls instead of restarting.
-Xany_p1   any   pa_n vdda  vdda sg13_hv_pmos w=1u l=0.5u ng=1
+Xany_p1   any   pa_n vdda  vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ request gate sizes, static logic
 Xany_p2   any   pb_n vdda  vdda sg13_hv_pmos w=1u l=0.5u ng=1
 Xany_n1   any   pa_n any_s vss  sg13_hv_nmos w=1u l=0.6u ng=1
 Xany_n2   any_s pb_n vss   vss  sg13_hv_nmos w=1u l=0.6u ng=1
@@ -47,11 +47,11 @@ Xdet1  det   timer det1 vdda sg13_hv_pmos w=0.5u l=10u ng=1 $ the reference stac
 Xdet2  det1  timer vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1
 
 * allow, high while awake and unexpired
-Xallow_n_p1 allow_n det   vdda    vdda sg13_hv_pmos w=1u l=0.5u ng=1
+Xallow_n_p1 allow_n det   vdda    vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ request gate sizes, det swings to both rails
 Xallow_n_p2 allow_n pd_b  vdda    vdda sg13_hv_pmos w=1u l=0.5u ng=1
 Xallow_n_n1 allow_n det   allow_s vss  sg13_hv_nmos w=1u l=0.6u ng=1
 Xallow_n_n2 allow_s pd_b  vss     vss  sg13_hv_nmos w=1u l=0.6u ng=1
-Xallow_p    allow   allow_n vdda  vdda sg13_hv_pmos w=1u l=0.5u ng=1
+Xallow_p    allow   allow_n vdda  vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ drives the two request gates
 Xallow_n    allow   allow_n vss   vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * phase A request, gated by allow and blocked by phase B
