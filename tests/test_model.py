@@ -123,6 +123,18 @@ def test_model_trips_at_its_ratio(tmp_path):
     assert figures["clear_pct"] > 91.0
 
 
+def test_model_guard_idles_the_bridge_until_the_requests_fall(tmp_path):
+    figures = run_model(tmp_path, "model_trip_tb.sv")
+    # 2 ms of phase A with 50 us of power-down in it, which holds the timer
+    assert figures["power_down_phase_on"] == 0
+    assert figures["guard_us"] == pytest.approx(2000.0, abs=1e-3)
+    assert figures["guarded_load_ua"] == 0.0
+    assert figures["guarded_return_ua"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["guarded_later_phase_on"] == 0
+    assert figures["released_phase_on"] == 1
+    assert figures["released_load_ua"] == pytest.approx(-40.0, abs=1e-3)
+
+
 def test_model_refuses_a_short_parameter_file(tmp_path):
     short = tmp_path / "short.txt"
     short.write_text("".join(read_case("model_params.txt").splitlines(keepends=True)[:-1]))
