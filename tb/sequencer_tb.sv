@@ -615,6 +615,8 @@ module sequencer_tb;
           $sformatf("load current %.3f uA and dumped current %.3f uA after the guard", i_load_ua,
                     i_return_ua));
     check(phase_a === 1'b1 && pd === 1'b0, "sequencer left phase A while the clock was held");
+    $display("guard with the clock held: phase_on fell %.3f us into phase A, flag_out with it, %0d edges",
+             (phase_on_fell_at - a_before) / 1e3, cycle - mark);
     #(10000.0);
     check(flag_out === 1'b0 && i_load_ua == 0.0, "flag_out or the load current back with the clock held");
 
@@ -649,6 +651,8 @@ module sequencer_tb;
     check(flag_out === 1'b0 && flag_out_fell_at == phase_on_fell_at && flag_out_rose_at < phase_on_fell_at,
           "flag_out did not fall with phase_on when the guard ended the stuck phase");
     check(i_load_ua == 0.0, $sformatf("load current %.3f uA after the guard", i_load_ua));
+    $display("stuck request with the clock running: phase_on fell %.3f us into phase A, load %.3f uA at %.3f ms",
+             (phase_on_fell_at - a_before) / 1e3, i_load_ua, ($realtime - a_before) / 1e6);
     phase_a_req = 1'b0;
     r_load_ohm = DrivenLoadOhm;
     sleep(100.0);
