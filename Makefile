@@ -8,7 +8,7 @@ MACRO   := build/signoff/gopstimbias.sim.macro/spec/macro/typ
 
 JOBS    ?= 4
 
-.PHONY: all setup sequencer sequencer-bench flow model-params therapy macro test pytest signoff crossings startup-seeds curves clean
+.PHONY: all setup sequencer sequencer-bench flow model-params therapy closed-loop macro test pytest signoff crossings startup-seeds curves clean
 
 all: sequencer layout
 
@@ -47,6 +47,10 @@ model-params: setup layout
 # therapy train on the model with the sequencer driving it
 therapy: setup
 	$(PYTHON) -m measure.therapy build/therapy build/therapy_train.png
+
+# closed loop with a supply generator on the model: settled current against load, largest loads
+closed-loop: setup
+	$(PYTHON) -m measure.closed_loop build/closed_loop build/closed_loop.png
 
 # main job: the whole macro at the typical corner, and a plot of its pulse
 macro: setup sequencer layout
