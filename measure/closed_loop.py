@@ -17,6 +17,7 @@ SUPPLY_START = 2.8
 SUPPLY_STEP = 0.1
 SUPPLY_CEILING = 3.6
 CODES = (0, 10, 15)
+ALL_CODES = range(16)
 LOADS_OHM = np.arange(10e3, 90e3 + 1.0, 2e3)
 # share of the current into 10 kOhm that counts as driven, the compliance row's 3%
 DRIVEN_SHARE = 0.97
@@ -126,7 +127,7 @@ def main(argv):
     print()
     print(f"code  largest load within {(1 - DRIVEN_SHARE) * 100:.0f}% at {SUPPLY_CEILING} V (kOhm)  "
           f"largest load with the flag clear at {SUPPLY_CEILING} V (kOhm)")
-    for code in CODES:
+    for code in ALL_CODES:
         reference = bench.at_ceiling(code, 10e3)["i_load_ua"]
         driven = largest(lambda load: bench.at_ceiling(code, load)["i_load_ua"] >= DRIVEN_SHARE * reference,
                          10e3, 200e3)
