@@ -335,3 +335,82 @@ proposed core. The findings and what was done about them:
      - None needed: the overshoot goes into RET before any phase can start,
        since the sequencer waits 30 cycles.
      - doc/wakeup.png (make curves); wakeup_time at every corner.
+
+Yield and single-fault safety
+-----------------------------
+
+With the specification met, runs outside the project found the faults below,
+and the plan's next step was read by a reviewer with the specification and the
+netlists. The rows carry the plan's numbers 15 to 21 in their text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - (15) Output current spread over mismatch. The trip bench's 40 seeds at
+       typ gave 36.93 to 41.54 uA at code 10, 2.87% sigma, the same share at
+       code 0. With the corner offsets, 4 of 40 seeds at slow fell below
+       34 uA and 1 of 40 at fast rose above 46 uA.
+     - high
+     - ROW26_FIX
+     - ROW26_COVER
+   * - 27
+     - (16) A stopped clock keeps a phase on. With clk held in the middle of
+       phase A, run_a keeps its value and the bridge drives 40 uA DC into the
+       electrodes until enable falls.
+     - high
+     - A guard in the bridge that needs no clock: a VBP copy of about 5 nA
+       charges 5 pF while either raw request is on, and at expiry the bridge
+       goes idle until both requests have fallen.
+     - project rows ``guard_time`` (1 to 4 ms) and ``guard_current`` (at most
+       1 nA) from the clock-free guard bench at every corner, and the planted
+       fault of a timer reset on the guarded requests; the sequencer bench
+       runs a stuck request for 5 ms with the clock running and a clock held
+       in mid-phase, on the model with the measured guard time.
+   * - 28
+     - (17) flag_out high between bursts. flag_sync resets to 1 and the flag
+       latch powers up at random, so a generator following flag_out pumps
+       VDDA in power-down, before the first decision and, with the clock
+       stopped, after the guard has ended a phase.
+     - medium
+     - flag_out is the synchronised flag gated by phase_on, the bridge's
+       guarded phase state brought back through two down-shifters, and by
+       awake. The gate is combinational, so it clears without a clock edge.
+       The ready check reads the flag before the gate.
+     - sequencer bench: flag_out low in reset, power-down, settling, check,
+       between phases and after the guard with the clock held, high in a
+       phase with a short current; the reset test; the macro bench's
+       sequencer runs with the new input.
+   * - 29
+     - (18) A generator that stops at the first clear sample leaves the
+       current anywhere from 91 to 100% of its value, and a margin beyond
+       compliance asks for more than 3.6 V.
+     - medium
+     - The datasheet gives the generator's rule (one more step after the
+       clear, never above 3.6 V), the largest load of each code at 3.6 V and
+       the settled current against load.
+     - ``make closed-loop`` on the model with a generator model
+       (doc/closed_loop.png).
+   * - 30
+     - (19) Trip seed lost to 'timestep too small' in the reference's area-1
+       HBT at fast (seed 8 at 16.5 us). CI runs the seeds at typ only.
+     - medium
+     - ROW30_FIX
+     - ROW30_COVER
+   * - 31
+     - (20) The quad's power-down limit against one site's budget.
+     - low
+     - Carried to the four-site variant, which is not built yet.
+     - not yet covered, since the four-site variant is not built.
+   * - 32
+     - (21) CI cannot afford a clocked 4 ms guard run or a long quad pulse.
+     - medium
+     - The guard has a clock-free bench with a 2 us step (about 30 s a
+       corner), and the stuck request with the clock runs on the model.
+     - the README's CI record.

@@ -15,7 +15,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
                                              1/11 replica, Rrep |        |
                                              Rsense <-----------+--------+
                                              latch comparator --FLAG-->
-  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag)   vddl_monitor
+  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag, phase_on)   vddl_monitor
                   ^                                              |
                   +------ sequencer (rtl/sequencer.sv) <---------+
                           clk, rst_n, enable, phase requests, code_in  --> ready, flag_out
@@ -26,12 +26,12 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | reference | ip/reference.spice, layout/reference.py | summing reference, two-stage OTA, start-up and power-down, 5 uA out; drawn in KLayout |
 | bias | ip/bias.spice | cascoded mirror making the array's gate voltages VBP and VBC |
 | output_array | ip/output_array.spice | 25 wide-swing cascode units of 2 uA in groups of 10, 1, 2, 4 and 8 |
-| h_bridge | ip/h_bridge.spice | phase switches, electrode grounds and the dump switch |
+| h_bridge | ip/h_bridge.spice | phase switches, electrode grounds, the dump switch and the clock-free phase guard, with its phase state back to the sequencer |
 | adaptor | ip/adaptor.spice | Rsense, 1/11 replica into 10 x Rsense, double-tail clocked comparator, flag latch |
-| level_up, level_down | ip/level_up.spice, ip/level_down.spice | VDDL to VDDA shifters, flag back to VDDL |
+| level_up, level_down | ip/level_up.spice, ip/level_down.spice | VDDL to VDDA shifters, the flag and the bridge's phase state back to VDDL |
 | vddl_monitor | ip/vddl_monitor.spice | forces power-down whenever VDDL is missing |
 | gopstimbias | ip/gopstimbias.spice | analog top with estimated wire loads between the blocks |
-| sequencer | rtl/sequencer.sv | wake-up count, flag check, ready, phase timing, comparator clock gate |
+| sequencer | rtl/sequencer.sv | wake-up count, flag check, ready, phase timing, comparator clock gate, flag_out gated by the bridge's phase state |
 
 ## Results
 
@@ -82,6 +82,8 @@ The reference's OTA is a two-stage OTA whose compensation capacitor (3 pF cap_cm
 
 The adaptor's comparator is a double-tail dynamic comparator. A PMOS pair of 200 um² a device integrates onto two nodes reset to ground, and these drive NMOS feet under a latch that is precharged to VDDA. A NAND of the latch outputs cuts the pair's tail once it has decided, so neither the pair nor the latch draws static current and the kick on the inputs stays common-mode. The sense and replica inputs keep their matched 50 kOhm and 2 pF.
 
+The bridge ends a phase by itself when its request outlasts 1 to 4 ms, so a stopped clock or a stuck request cannot hold DC in the tissue. A copy of VBP of about 5 nA charges a 5 pF cap_cmim while either raw request is on, a switch empties it when both are off or in power-down, and at expiry the guard takes the place of pd_b in the request gates, so the bridge goes idle until both requests have fallen. The bridge's phase state comes back to the sequencer as phase_on through two down-shifters, and flag_out is the synchronised flag gated by phase_on and awake, combinationally, so it is low in power-down, between phases and after the guard, even with the clock stopped. The sequencer's ready check reads the flag before that gate. The datasheet gives the supply generator's rule and the largest load of each code at 3.6 V from `make closed-loop`.
+
 The reference is drawn (layout/reference.py, doc/reference_layout.png). The area-1 HBT sits in the middle of a 3x3 array of the eight area-8 units inside a ring of dummies, the three resistor strings are interleaved in one row of 53 unit segments with their centroids at its centre, and the OTA pair, the branch sources and the first-stage loads are in common centroid. The block is 140 x 174 um. Every bench of the macro simulates the netlist that Magic extracts from it (capacitance only, 1141 fF of wiring), with the schematic's selft=0 restored on the HBTs. signoff/reference.toml holds its DRC, LVS and one row on the reference alone. Antenna and density rules are not run on it.
 
 The real-number model (model/gopstimbias_model.sv) takes every parameter from block runs at the corner being judged. The model bench (measure/model.py, deck benches/model_blocks.sp) runs the reference, bias, array and adaptor into the sense resistor at codes 0 and 15, sweeps the load voltage through the compliance knee, sweeps the reference over three temperatures and two supplies and times a wake-up, writes the parameter file, and compares the model in Icarus with the output bench's run of the whole macro at code 10 into 20 kOhm, a point that no fit uses. The sequencer bench (tb/) drives rtl/sequencer.sv around the model with the parameters at typ. doc/datasheet.md gives the model's equations, the sequencer's timing rules and every figure with its run.
@@ -109,6 +111,7 @@ make model-params     # the model bench at typ, written to model/params/typ.txt 
 make sequencer-bench  # the sequencer's self-checking bench around the model and its reset test, in Icarus
 make flow             # the sequencer through the stock OpenROAD flow at the slow and fast corners
 make curves           # the datasheet's curves at typ, slow and fast, drawn into doc/
+make closed-loop      # a supply generator around the model: settled current against load, largest load per code, build/closed_loop.png
 ```
 
 Two more targets run outside CI, and doc/crossings.md records what they gave.

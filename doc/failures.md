@@ -159,3 +159,23 @@ A second clean-clone CI run of the same benches (commit d989e78, whose only chan
 - The VDDL bench ran the VDDL-absent case on its own, although it is the first 100 us of the late case, whose VDDL stays at zero until then. One run now gives both figures, and they are the same to every digit (typ, slow and fast). A corner now takes about 60 s in place of 70 to 115 s.
 - The trip bench searches with six decisions in place of seven, so it ends 1 us sooner. Each decision costs about a tenth of a run's iterations (1,557 of 15,208 at typ). The bracket is 0.25% and still covers 83.25 to 98.75%, and the trip at typ, slow and fast moved from 90.94 to 90.88% (the middle of the wider bracket). A larger truncation tolerance and a slower load servo were also tried. The first stalled seeds, as noted above, and the second saved nothing, since the comparator's clock edges and decisions set the steps.
 - The macro bench requests phase A 2.5 us after ready, leaves 1 us between the phases, and ends 4 us after phase B, so its transient is 140 us instead of 165 us. ready rises at 31.5 us at every corner.
+
+## Phase guard too short
+
+The guard's first charge stack, eight array fingers of 0.5u by 10u in series with their gates on VBP, gave 10.9 nA into the 5 pF timer capacitor and a guard of 1.07 ms at typ (guard bench, schematic bridge), too close to the 1 ms floor for the corners. Doubling every length to 20 um gave 5.4 nA and 2.01 ms at typ, 1.82 ms at slow and 1.90 ms at fast.
+
+## Solver stopped at the guard's expiry
+
+The clock-free guard bench stopped with 'timestep too small' at the expiry, naming the reference's HBTs or the nodes e1, vbp and code2, at every corner and for largest steps of 0.5 to 10 us, with first and second order, with and without KLU, with gmin changed, and with a latch or 1 pF on the detector node. No source edge marks the expiry, so the solver reached it with long steps. With `trtol=1` in the guard bench alone the solver shortens its steps ahead of the expiry, and the bench ran to the end at every corner with largest steps of 1, 2 and 5 us. The latches were dropped again, since the charge stack alone holds the timer above its threshold until the request falls.
+
+## Guard figures voided on the planted fault
+
+The first guard bench found the fall of the electrode current with a `.meas`. With the planted fault the current never falls below 1 nA, the measure found nothing, and signoff voided both figures instead of judging them. The bench now searches the vectors and gives the run's length, 4.978 ms, and the phase current, 35.9 to 43.7 uA, so the fault fails both rows.
+
+## Model's guard run on the blocks alone
+
+A guard deck for the model bench with only the reference, bias, array, bridge and adaptor stopped at the fast corner's request edge in the start-up HBT with the Sparse solver, took over 12 CPU-minutes with KLU, and at first order 124 s at typ and over 400 s at slow. The model bench now runs the guard bench's deck on the whole macro, which takes about 30 s a corner and gives guard_time_us (2012 us at typ, 1819 us at slow, 1897 us at fast).
+
+## Trip stalls under mismatch at slow and fast (open)
+
+Over 40 mismatch seeds of the trip bench at code 10 (old reference, `signoff sim signoff/gopstimbias.toml trip --corner fast --samples 40 --at code=10`), 2 of 40 runs stopped with 'timestep too small' at fast (seed 14 at 16.5 us with trouble at node pd, seed 25 at 1.50 us during the pd release, in an area-8 HBT) and 2 of 40 at slow (seeds 2 and 23, at 15.5 and 16.5 us, in the area-1 HBT). The seed 8 that first showed it completes on the current netlist, whose seeds draw differently. At the failure the HBT is at an ordinary operating point (2.29 uA and VBE 0.5965 V at seed 14), self-heating and excess phase are off, and the step collapses to 1.25e-19 s, below the 1e-18 s floor. Every stop is at an edge elsewhere in the macro: the VDDA ramp, the pd release or a comparator decision. No option removes it. pivrel=0.1, rshunt=1e12 and trapezoidal integration each left 1 or 2 of 40 stopped on other seeds, and Sparse in place of KLU, rshunt of 1e13 and 1e15, gmin of 1e-10 and 1e-12, abstol of 1e-11 and 1e-10, and chgtol=1e-12 each still stopped seed 14. A 100 fF capacitor on the area-8 node, tried in a scratch copy, moved the stop to seed 26. The absolute current tolerance lowered to 1e-14 A, which had carried an earlier HBT stall through, ran seed 14 to the end and stopped 4 others of the 40 at fast (seeds 8, 29, 32 and 40). About 4% of the runs at slow and fast stop this way, with no cause found in one seed or one device. The stops are listed in doc/yield.md and the item stays open.
