@@ -358,8 +358,14 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
        code 0. With the corner offsets, 4 of 40 seeds at slow fell below
        34 uA and 1 of 40 at fast rose above 46 uA.
      - high
-     - ROW26_FIX
-     - ROW26_COVER
+     - Not yet fixed. Each device group's share was measured with mismatch on
+       in that group alone (doc/mismatch_budget.md). A redesign with 16:128
+       HBT units and larger sources reached 0.94% but left the drift and
+       model benches without a DC solution near the running state, so it is
+       kept off the design (doc/failures.md).
+     - project rows ``trip_current_mismatch`` (every seed 34 to 46 uA at
+       typ) and ``trip_current_sigma`` (at most 1%, open), read from the trip
+       bench's own 40 seeds; ``make yield`` at slow and fast (doc/yield.md).
    * - 27
      - (16) A stopped clock keeps a phase on. With clk held in the middle of
        phase A, run_a keeps its value and the bridge drives 40 uA DC into the
@@ -401,8 +407,12 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
      - (19) Trip seed lost to 'timestep too small' in the reference's area-1
        HBT at fast (seed 8 at 16.5 us). CI runs the seeds at typ only.
      - medium
-     - ROW30_FIX
-     - ROW30_COVER
+     - Not fixed. The stops come at about 3 to 4% of runs at slow and fast,
+       in whichever seed, at edges elsewhere in the macro; pivrel, rshunt,
+       gmin, abstol, chgtol, Sparse and trapezoidal integration each only
+       moved them to other seeds (doc/failures.md).
+     - ``make yield`` lists the runs that gave no figure (doc/yield.md); the
+       item is on the open list.
    * - 31
      - (20) The quad's power-down limit against one site's budget.
      - low

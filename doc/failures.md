@@ -179,3 +179,13 @@ A guard deck for the model bench with only the reference, bias, array, bridge an
 ## Trip stalls under mismatch at slow and fast (open)
 
 Over 40 mismatch seeds of the trip bench at code 10 (old reference, `signoff sim signoff/gopstimbias.toml trip --corner fast --samples 40 --at code=10`), 2 of 40 runs stopped with 'timestep too small' at fast (seed 14 at 16.5 us with trouble at node pd, seed 25 at 1.50 us during the pd release, in an area-8 HBT) and 2 of 40 at slow (seeds 2 and 23, at 15.5 and 16.5 us, in the area-1 HBT). The seed 8 that first showed it completes on the current netlist, whose seeds draw differently. At the failure the HBT is at an ordinary operating point (2.29 uA and VBE 0.5965 V at seed 14), self-heating and excess phase are off, and the step collapses to 1.25e-19 s, below the 1e-18 s floor. Every stop is at an edge elsewhere in the macro: the VDDA ramp, the pd release or a comparator decision. No option removes it. pivrel=0.1, rshunt=1e12 and trapezoidal integration each left 1 or 2 of 40 stopped on other seeds, and Sparse in place of KLU, rshunt of 1e13 and 1e15, gmin of 1e-10 and 1e-12, abstol of 1e-11 and 1e-10, and chgtol=1e-12 each still stopped seed 14. A 100 fF capacitor on the area-8 node, tried in a scratch copy, moved the stop to seed 26. The absolute current tolerance lowered to 1e-14 A, which had carried an earlier HBT stall through, ran seed 14 to the end and stopped 4 others of the 40 at fast (seeds 8, 29, 32 and 40). About 4% of the runs at slow and fast stop this way, with no cause found in one seed or one device. The stops are listed in doc/yield.md and the item stays open.
+
+## Current spread redesign left the DC benches without a solution (not merged)
+
+To bring the code-10 current's spread from 2.87% to 1% sigma, a first redesign (branch wt-mismatch, commits 44d2e17 to db9f025) measured each device group's share with mismatch on in that group alone over 40 seeds (doc/mismatch_budget.md gives the shares of the present design by the same method). The kit gives every npn13G2 instance its own emitter-area error whatever its size, so the 1:8 HBT pair led. The redesign used 16 and 128 HBT units, branch and output sources of 100 um² at the unit's W/L, a larger OTA, bias copies at L = 32 um and the VBP diode as four array units. With the reference extracted, the trip bench's 40 seeds at typ gave 39.16 to 40.60 uA, 0.94% sigma/mean, and every other bench met its row at the three corners. Three failures came with it:
+
+- The loop bench at typ found no unity-gain crossing. Its operating point was the zero state, since gmin across 16 detector HBTs outweighed the start-up keeper's picoamperes. A hold source that is always on (0.34 to 0.69 uA into the detector node) in place of the keeper gave phase margins of 57.5 to 57.8 deg.
+- The drift bench's DC sweep gave states that no operating point at the same supply and temperature gives (67.9 uA at slow, -20 C and 2.8 V against 37.2 uA, and 104 uA at fast with a DC sweep of VDDA restarted at each temperature). A cold operating point with nodesets near the running state at each of the 22 by 9 points gave 2.70 to 2.79% at the three corners, but each point costs about 4.5 s of CPU with 144 HBTs, so the bench took 15 minutes a corner. An 8 by 3 grid gave the same largest drift at fast (2.7855%) and 2.6932% against 2.6967% at slow in 2 minutes a corner.
+- The model bench's operating points at codes 15 and 0 and at the reference's six temperature and supply points landed in the zero state, even with the same nodesets, so model_agreement gave no figure.
+
+The temperature drift also grew from 0.3% to 2.7%, since R2 went from 23 to 20 segments. The redesign stays on its branch, the present design keeps the 2.87% spread, and the row trip_current_sigma is on the open list.
