@@ -30,6 +30,6 @@ The root-sum-square of the shares is 3.07%, against 3.48% with every group on, w
 
 ## Where the spread comes from
 
-The kit draws an emitter-area error for every npn13G2 instance whatever its size, so the area-1 device against the eight area-8 units moves dVBE by about 1.2 mV of its 54 mV, and the PTAT share of the current carries that. The bias block's NMOS copies come next: Xn2 has 8 um² and copies onto the single VBP diode, whose error every array unit inherits. The OTA, the branch sources and the VBP diode follow at about half a percent each, and the array itself, averaged over its units, adds little.
+The kit draws an emitter-area error for every npn13G2 instance whatever its size, so the area-1 device against the eight area-8 units moves dVBE, and the 2.24% share means a sigma of about 3 mV on its 54 mV, carried by the PTAT part of about 40% of the current. The bias block's NMOS copies come next: Xn2 has 8 um² and copies onto the single VBP diode, whose error every array unit inherits. The OTA, the branch sources and the VBP diode follow at about half a percent each, and the array itself, averaged over its units, adds little.
 
 Reaching 1% needs the HBT term below about 0.5% (16:128 units, or a larger ratio), the bias copies at several times their area at unchanged W/L, and each of the OTA, branch-source and diode terms near 0.3%. A redesign along those lines reached 0.94% on the trip bench, with the HBT pair at 0.495% and every other group at or below 0.31%, and is described with the reasons it is not merged in doc/failures.md.
