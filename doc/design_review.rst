@@ -373,12 +373,13 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
      - high
      - A guard in the bridge that needs no clock: a VBP copy of about 5 nA
        charges 5 pF while either raw request is on, and at expiry the bridge
-       goes idle until both requests have fallen.
-     - project rows ``guard_time`` (1 to 4 ms) and ``guard_current`` (at most
-       1 nA) from the clock-free guard bench at every corner, and the planted
-       fault of a timer reset on the guarded requests; the sequencer bench
-       runs a stuck request for 5 ms with the clock running and a clock held
-       in mid-phase, on the model with the measured guard time.
+       goes idle until both requests have fallen. Built and met on its own
+       bench, but kept off the design, since with it 11 of 80 trip runs at
+       typ stopped in the solver (doc/failures.md).
+     - on branch wt-safety only: rows ``guard_time`` (1.82 to 2.01 ms) and
+       ``guard_current`` from a clock-free bench at every corner, a planted
+       fault, and the sequencer bench's stuck request on the model; open
+       (signoff/pending).
    * - 28
      - (17) flag_out high between bursts. flag_sync resets to 1 and the flag
        latch powers up at random, so a generator following flag_out pumps
@@ -389,10 +390,10 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
        guarded phase state brought back through two down-shifters, and by
        awake. The gate is combinational, so it clears without a clock edge.
        The ready check reads the flag before the gate.
-     - sequencer bench: flag_out low in reset, power-down, settling, check,
-       between phases and after the guard with the clock held, high in a
-       phase with a short current; the reset test; the macro bench's
-       sequencer runs with the new input.
+     - on branch wt-safety only: sequencer bench cases for flag_out in
+       reset, power-down, settling, check, between phases, after the guard
+       with the clock held and in a phase with a short current; open
+       (signoff/pending).
    * - 29
      - (18) A generator that stops at the first clear sample leaves the
        current anywhere from 91 to 100% of its value, and a margin beyond
@@ -421,6 +422,7 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
    * - 32
      - (21) CI cannot afford a clocked 4 ms guard run or a long quad pulse.
      - medium
-     - The guard has a clock-free bench with a 2 us step (about 30 s a
-       corner), and the stuck request with the clock runs on the model.
+     - The guard's bench is clock-free with a 2 us step (about 30 s a
+       corner), and the stuck request with the clock runs on the model
+       (branch wt-safety).
      - the README's CI record.

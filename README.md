@@ -15,7 +15,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
                                              1/11 replica, Rrep |        |
                                              Rsense <-----------+--------+
                                              latch comparator --FLAG-->
-  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag, phase_on)   vddl_monitor
+  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag)   vddl_monitor
                   ^                                              |
                   +------ sequencer (rtl/sequencer.sv) <---------+
                           clk, rst_n, enable, phase requests, code_in  --> ready, flag_out
@@ -26,12 +26,12 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | reference | ip/reference.spice, layout/reference.py | summing reference, two-stage OTA, start-up and power-down, 5 uA out; drawn in KLayout |
 | bias | ip/bias.spice | cascoded mirror making the array's gate voltages VBP and VBC |
 | output_array | ip/output_array.spice | 25 wide-swing cascode units of 2 uA in groups of 10, 1, 2, 4 and 8 |
-| h_bridge | ip/h_bridge.spice | phase switches, electrode grounds, the dump switch and the clock-free phase guard, with its phase state back to the sequencer |
+| h_bridge | ip/h_bridge.spice | phase switches, electrode grounds and the dump switch |
 | adaptor | ip/adaptor.spice | Rsense, 1/11 replica into 10 x Rsense, double-tail clocked comparator, flag latch |
-| level_up, level_down | ip/level_up.spice, ip/level_down.spice | VDDL to VDDA shifters, the flag and the bridge's phase state back to VDDL |
+| level_up, level_down | ip/level_up.spice, ip/level_down.spice | VDDL to VDDA shifters, flag back to VDDL |
 | vddl_monitor | ip/vddl_monitor.spice | forces power-down whenever VDDL is missing |
 | gopstimbias | ip/gopstimbias.spice | analog top with estimated wire loads between the blocks |
-| sequencer | rtl/sequencer.sv | wake-up count, flag check, ready, phase timing, comparator clock gate, flag_out gated by the bridge's phase state |
+| sequencer | rtl/sequencer.sv | wake-up count, flag check, ready, phase timing, comparator clock gate |
 
 ## Results
 
@@ -82,7 +82,7 @@ The reference's OTA is a two-stage OTA whose compensation capacitor (3 pF cap_cm
 
 The adaptor's comparator is a double-tail dynamic comparator. A PMOS pair of 200 um² a device integrates onto two nodes reset to ground, and these drive NMOS feet under a latch that is precharged to VDDA. A NAND of the latch outputs cuts the pair's tail once it has decided, so neither the pair nor the latch draws static current and the kick on the inputs stays common-mode. The sense and replica inputs keep their matched 50 kOhm and 2 pF.
 
-The bridge ends a phase by itself when its request outlasts 1 to 4 ms, so a stopped clock or a stuck request cannot hold DC in the tissue. A copy of VBP of about 5 nA charges a 5 pF cap_cmim while either raw request is on, a switch empties it when both are off or in power-down, and at expiry the guard takes the place of pd_b in the request gates, so the bridge goes idle until both requests have fallen. The bridge's phase state comes back to the sequencer as phase_on through two down-shifters, and flag_out is the synchronised flag gated by phase_on and awake, combinationally, so it is low in power-down, between phases and after the guard, even with the clock stopped. The sequencer's ready check reads the flag before that gate. The datasheet gives the supply generator's rule and the largest load of each code at 3.6 V from `make closed-loop`.
+A clock-independent phase guard in the bridge and a flag_out gated by the bridge's phase state were built and work on their own benches, but the tree that carried both (commit 51fba40, branch wt-safety) lost 11 of the 80 trip runs at typ and the VDDL bench at typ and fast to solver stops in a clean-clone CI run, so they are not in this design yet (doc/failures.md, signoff/pending). The datasheet gives the supply generator's rule and the largest load of each code at 3.6 V from `make closed-loop`, and doc/mismatch_budget.md the share of each device in the current's spread.
 
 The reference is drawn (layout/reference.py, doc/reference_layout.png). The area-1 HBT sits in the middle of a 3x3 array of the eight area-8 units inside a ring of dummies, the three resistor strings are interleaved in one row of 53 unit segments with their centroids at its centre, and the OTA pair, the branch sources and the first-stage loads are in common centroid. The block is 140 x 174 um. Every bench of the macro simulates the netlist that Magic extracts from it (capacitance only, 1141 fF of wiring), with the schematic's selft=0 restored on the HBTs. signoff/reference.toml holds its DRC, LVS and one row on the reference alone. Antenna and density rules are not run on it.
 
@@ -114,11 +114,12 @@ make curves           # the datasheet's curves at typ, slow and fast, drawn into
 make closed-loop      # a supply generator around the model: settled current against load, largest load per code, build/closed_loop.png
 ```
 
-Two more targets run outside CI, and doc/crossings.md records what they gave.
+Three more targets run outside CI. doc/crossings.md records what the first two gave, and doc/yield.md the third.
 
 ```
 make crossings       # each block's short benches at four crossings of process, passives, supply and temperature
 make startup-seeds   # the start-up over 40 seeds at every corner with the branch sources skewed by +-2%
+make yield           # the output and trip benches over 40 seeds at slow and fast, summarised into doc/yield.md
 ```
 
 `make macro` on a fresh clone of commit 93e24c6 took 5 min 30 s of wall time and 332 s of CPU at typ and printed the same figures as CI (phase error 1.37%, 80.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png is that run's build/macro_pulse.png. `make therapy` on the same clone took about 4 s and printed 19.727 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png, the same picture as the run of 177f29c.

@@ -15,7 +15,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
                                              1/11 replica, Rrep |        |
                                              Rsense <-----------+--------+
                                              latch comparator --FLAG-->
-  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag, phase_on)   vddl_monitor
+  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag)   vddl_monitor
                   ^                                              |
                   +------ sequencer (rtl/sequencer.sv) <---------+
                           clk, rst_n, enable, phase requests, code_in  --> ready, flag_out
@@ -35,7 +35,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 | phase_a_req, phase_b_req | input | VDDL | anodic (E1 to E2) and cathodic (E2 to E1) phase requests, synchronous to clk |
 | code_in[3:0] | input | VDDL | amplitude code, sampled on the clock edge that sees enable high |
 | ready | output | VDDL | current settled and checked, phase requests obeyed |
-| flag_out | output | VDDL | delivered current below 91% of the programmed current, through a two-stage synchroniser, asserted only while a phase is on in the bridge |
+| flag_out | output | VDDL | delivered current below 91% of the programmed current, through a two-stage synchroniser |
 
 ## Operating conditions
 
@@ -97,20 +97,9 @@ The controller must leave at least one idle cycle between the two phases of a pu
 
 The clock-gate latch that makes comp_clk borrows time on every cycle, since its enable starts on the edge that opens it, and OpenSTA reports a borrowing latch with a slack of zero. The setup figure counts that latch by the time that it can still borrow before it closes, and every other endpoint by its plain slack.
 
-## Phase guard
-
-A phase lasts as long as its request, so a stopped clock or a stuck request would hold the current in the tissue. The bridge therefore carries a guard of its own that needs no clock. A copy of the array's gate line VBP (eight 0.5 um array fingers in series, about 5 nA) charges a 5 pF cap_cmim while either phase request is on at the bridge, and a switch empties it whenever both requests are off or the macro is powered down. Once the timer is about 0.15 V below VBP the guard takes the place of pd_b in the request gates, so the bridge goes idle as it does between phases (dump closed, electrodes grounded, phase switches open) and stays idle until both requests have fallen. Because the timer resets on the raw requests and not the guarded ones, an expired phase does not restart. The timer draws about 166 nA while awake (scratch run at fast with an ammeter on the bridge's supply) and nothing in power-down, where VBP sits at VDDA. A 1 us interphase gap is enough to empty it.
-
-| figure | min | typ | max | unit | limit | source |
-|---|---|---|---|---|---|---|
-| guard time, phase A held, clock stopped | GUARD_MIN | GUARD_TYP | GUARD_MAX | ms | 1 to 4 | guard bench, extracted reference |
-| electrode current once the guard has acted | | GUARD_I | | nA | at most 1 | guard bench (largest of the corners) |
-
-The guard time is at least three times the therapy's 0.5 ms phase, and a normal phase is untouched (the macro bench's phase error, charge balance and flag pulses are unchanged). The model carries the guard with the time that its bench measures at the corner (guard_time_us), and the sequencer bench runs a stuck request with the clock running for 5 ms and a clock stopped in mid-phase on it.
-
 ## Supply generator
 
-flag_out tells the chip's supply generator that the delivered current is short. It is the synchronised flag gated by phase_on, the bridge's own phase state brought back through two down-shifters, so flag_out is low in power-down, during the settling count, between phases and once the guard has ended a phase, and it falls without a clock edge. The sequencer's ready check reads the flag before that gate.
+flag_out tells the chip's supply generator that the delivered current is short. It follows the flag through the two-stage synchroniser at every time, in power-down and between phases as well, so a generator should act on it only while a phase is on. The flag is decided at each falling clock edge.
 
 The flag clears at 91% of the programmed current, so a generator that stops at the first clear sample leaves the current anywhere between 91 and 100%. The generator should therefore follow this rule. It starts from the lowest supply and looks at flag_out once every few clock cycles (a decision, the shifter and the synchroniser take four). It raises VDDA by one step while flag_out is high, takes one more step after the first clear sample, and never goes above 3.6 V. A flag still set at 3.6 V means that the load is out of compliance at that code.
 

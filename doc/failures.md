@@ -189,3 +189,7 @@ To bring the code-10 current's spread from 2.87% to 1% sigma, a first redesign (
 - The model bench's operating points at codes 15 and 0 and at the reference's six temperature and supply points landed in the zero state, even with the same nodesets, so model_agreement gave no figure.
 
 The temperature drift also grew from 0.3% to 2.7%, since R2 went from 23 to 20 segments. The redesign stays on its branch, the present design keeps the 2.87% spread, and the row trip_current_sigma is on the open list.
+
+## Phase guard and gated flag raised the solver stops at typ (not merged)
+
+The phase guard in the bridge (a VBP copy of about 5 nA into 5 pF, with an expiry detector that takes the place of pd_b in the request gates) gave guard times of 2.01, 1.82 and 1.90 ms at typ, slow and fast and under 1e-11 nA after the guard on its clock-free bench, and its planted fault (the timer reset on the guarded requests) failed both guard rows. flag_out gated by the bridge's phase state, brought back through two down-shifters, passed the sequencer bench with its new cases, the reset test and the flow (setup slack 299.7 ns, hold slack 0.119 ns). The macro bench at typ was unchanged (phase error 1.369%, 81.15 uW). The clean-clone CI run of the tree that carried both (commit 51fba40, kept as branch wt-safety) then lost 11 of the 80 trip runs at typ to 'timestep too small' in the reference's HBTs, 9 of them between 3.7 and 4.3 us, about 2.5 us after pd falls, and the VDDL bench at typ (9.58 us, node comp_clk) and at fast, where the CI run of 93e24c6 lost none. The guard bench itself needed trtol=1 to pass its expiry. The guard's high-impedance nodes (eight series PMOS at 5 nA, a detector at 40 nA) are the suspects, not yet shown. Both changes stay off the design until the stops are understood, and they are on the open list.

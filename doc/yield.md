@@ -1,6 +1,6 @@
 # Yield over mismatch at the slow and fast corners
 
-The output current and the adaptor trip were simulated over the same 40 fixed mismatch seeds at the slow corner (ss, 2.8 V, -20 C, worst-case passives) and the fast corner (ff, 3.6 V, 85 C, best-case passives), with the reference extracted from its layout and every other block as its schematic. The run is `make yield` on commit 1126a25, which runs `signoff sim yield/yield.toml output trip --corner slow,fast --samples 40 --at code=10` and then `python3 yield/summary.py build/yield doc/yield.md`. The trip bench's iref_ua is the code-10 current held before the load rises.
+The output current and the adaptor trip were simulated over the same 40 fixed mismatch seeds at the slow corner (ss, 2.8 V, -20 C, worst-case passives) and the fast corner (ff, 3.6 V, 85 C, best-case passives), with the reference extracted from its layout and every other block as its schematic. The run is `make yield` on commit 1126a25 (branch wt-safety), whose reference, bias, array and adaptor are those of this design and whose bridge also carried the phase guard, so the stops listed below belong to that netlist. `make yield` runs `signoff sim yield/yield.toml output trip --corner slow,fast --samples 40 --at code=10` and then `python3 yield/summary.py build/yield doc/yield.md`. The trip bench's iref_ua is the code-10 current held before the load rises.
 
 | figure | corner | seeds | min | max | sigma/mean (%) | unit |
 |---|---|---|---|---|---|---|
