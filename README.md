@@ -70,9 +70,11 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
 | stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
 | stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | extracted reference | missed (stretch) |
+| trip_current_mismatch | trip.iref_ua | min 34, max 46 | 40 seeds: 36.93 to 41.54 |  |  | uA | extracted reference | met |
+| trip_current_sigma | trip.iref_ua | max 1, sigma/mean | 40 seeds: 2.90 |  |  | % | extracted reference | open |
 | reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.450 | uA | extracted reference alone | met |
 
-Every figure comes from the CI run of commit 93e24c6 on a clean clone (.ci/run, which ran pytest, 58 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS, with all 29 rows met and its three planted faults caught (the swapped array bits by model_agreement at 9.08 to 9.09%, the compensation capacitor on the gate line by supply_step_departure at 45 to 60%, and the registered power-down by sequencer_bench with 44 failures). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, now lists only the stress rows, which are stretch rows and gate nothing. doc/datasheet.md carries the same figures with their minimum, typical and maximum.
+Every figure comes from the CI run of commit 5db8bfd on a clean clone (.ci/run, which ran pytest, 64 tests passed, and then `signoff run` on both configurations). Its circuits, benches and logic are those of 93e24c6, and the figures compared between the two runs (phase errors, charge balance, the stress figures and the range of the trip current) are the same. `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN: 30 of 31 rows met, the one failure the open row trip_current_sigma (2.90% against 1%), and its three planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, the open row trip_current_sigma, the solver stops under mismatch at slow and fast, and the phase guard and the gated flag, which are built but not in the design. doc/datasheet.md carries the same figures with their minimum, typical and maximum.
 
 The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
@@ -99,7 +101,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit 93e24c6 on a clean clone took 12 min 21 s of wall time on 8 cores and 83.7 minutes of CPU time (5,001 s user and 23 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. Its simulations added up to about 77 minutes: the trip bench 45 (83 runs of about 33 s), the macro bench 18, the VDDL bench 3, the model bench 2 (3 corners), the flow 0.8 and the sequencer bench under a second, with every other bench under 2.5. The three faults took 66 s of wall time. The time of one run on this machine varies by about a third with the machine's speed. Before the trip, macro and VDDL benches were made cheaper (doc/failures.md), the same benches took 97.9 minutes of CPU on commit 177f29c and 127.6 minutes on d989e78, which is over the budget, with the same figures to every digit. On a 2-core machine the run of 93e24c6 would take about 45 minutes, its CPU time shared over two cores.
+The CI run of commit 5db8bfd on a clean clone took 10 min 45 s of wall time on 8 cores and 72.1 minutes of CPU time (4,289 s user and 34 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. On a 2-core machine it would take about 40 minutes. The same run on 93e24c6 took 12 min 21 s and 83.7 minutes of CPU, so one run of this machine varies by about a sixth with the machine's speed. Before the trip, macro and VDDL benches were made cheaper (doc/failures.md), the same benches took 97.9 minutes of CPU on commit 177f29c and 127.6 minutes on d989e78, which is over the budget, with the same figures to every digit. On a 2-core machine the run of 93e24c6 would take about 45 minutes, its CPU time shared over two cores.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 

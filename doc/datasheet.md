@@ -50,7 +50,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 93e24c6 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere.
+Every figure below comes from the CI run of commit 93e24c6 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The CI run of commit 5db8bfd, with the same circuits and benches, gave the same figures where they were compared, and the two rows on the current's spread. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -66,6 +66,7 @@ Every figure below comes from the CI run of commit 93e24c6 on a clean clone (`.c
 | adaptor trip | code 10, share of the delivered current, mismatch off | 90.875 | 90.877 | 90.879 | % | 85 to 97 | trip bench, extracted reference |
 | adaptor trip, 40 seeds | code 10, typ, sigma 0.38% | 90.12 | | 91.88 | % | 85 to 97 | trip bench, extracted reference |
 | adaptor trip, 40 seeds | code 0, typ, sigma 0.64% | 89.38 | | 92.37 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
+| current before the trip search, 40 seeds | code 10, typ, sigma/mean 2.90% | 36.93 | | 41.54 | uA | 34 to 46, sigma/mean at most 1% (open) | trip bench (5db8bfd), extracted reference |
 | trip against the inputs' DC crossing | code 10, mismatch off | 0.0068 | 0.028 | 0.048 | % | at most 1 | trip bench, extracted reference |
 | phase current error | one 50 us biphasic pulse, against 40 uA | 1.37 | 1.37 | 10.18 | % | at most 15 | macro bench with the sequencer, extracted reference |
 | charge balance | anodic against cathodic phase | 0.00014 | 0.00033 | 0.00075 | % | at most 1 (stretch) | macro bench, extracted reference |
@@ -156,7 +157,8 @@ The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at 
 ## Not verified
 
 - Noise. ngspice has no periodic noise analysis, its devices are silent in transient, and no .noise estimate of the clocked comparator was made.
-- Mismatch at the slow and fast corners. The 40-seed runs are at typ only.
+- Mismatch at the slow and fast corners in CI. CI runs the 40 seeds at typ only. `make yield` ran the output and trip benches over 40 seeds at slow and fast outside CI (doc/yield.md): the current spreads about 2.9% there, 4 seeds at slow fall below 34 uA and 2 at fast rise above 46 uA, and about 4% of the runs stop in the solver.
+- A stopped clock or a stuck phase request. The bridge holds a phase as long as its request, since the phase guard is not in this design yet.
 - The trip bench at the crossings of process, passives, supply and temperature (doc/crossings.md ran every other short bench there, with the first comparator).
 - A supply step from the flagged state, with the array out of compliance.
 - An enable pulse shorter than one clock period, and a direct A-to-B handover on the transistors.
