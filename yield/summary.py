@@ -11,33 +11,29 @@ CORNERS = ["slow", "fast"]
 COMMAND = "make yield"
 
 
-def values_of(folder):
+def read_run(folder):
+    """Figures printed by one run, and where ngspice stopped it if it did."""
+    log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+    stopped = re.search(r"Timestep too small; time = ([-+0-9.eE]+).*?trouble with (node \"[^\"]+\"|\S+)", log)
+    if stopped:
+        where = stopped[2].split(":")[0].removesuffix("-instance")
+        return {}, f": timestep too small at {float(stopped[1]) * 1e6:.2f} us, at {where}"
+    if re.search(r"simulation\(s\) aborted", log):
+        return {}, ""
     found = {}
-    log = folder / "run.log"
-    if log.exists() and re.search(r"simulation\(s\) aborted|Timestep too small", log.read_text()):
-        return found
-    for log in ("run.log", "post.log"):
-        path = folder / log
+    for name in ("run.log", "post.log"):
+        path = folder / name
         if path.exists():
-            for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M):
-                found[name] = float(value)
-    return found
-
-
-def stall_of(runs, bench, corner, seed):
-    for folder in (runs / "spec" / bench).glob(f"{corner}*_sample_{seed}"):
-        found = re.search(r"Timestep too small; time = ([-+0-9.eE]+).*?trouble with (node \"[^\"]+\"|\S+)", (folder / "run.log").read_text())
-        if found:
-            where = found[2].split(":")[0].removesuffix("-instance")
-            return f": timestep too small at {float(found[1]) * 1e6:.2f} us, at {where}"
-    return ""
+            for figure, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M):
+                found[figure] = float(value)
+    return found, ""
 
 
 def seeds_of(runs, bench, corner):
     seeds = {}
     for folder in sorted((runs / "spec" / bench).glob(f"{corner}*_sample_*")):
         seed = int(folder.name.rsplit("_", 1)[1])
-        seeds[seed] = values_of(folder)
+        seeds[seed] = read_run(folder)
     return seeds
 
 
@@ -48,8 +44,8 @@ def main(runs, target):
     for bench, figure, unit, (low, high) in FIGURES:
         for corner in CORNERS:
             seeds = seeds_of(runs, bench, corner)
-            values = {seed: found[figure] for seed, found in seeds.items() if figure in found}
-            stalls += [f"{bench} bench, {corner}, seed {seed}{stall_of(runs, bench, corner, seed)}" for seed in seeds if seed not in values]
+            values = {seed: found[figure] for seed, (found, _) in seeds.items() if figure in found}
+            stalls += [f"{bench} bench, {corner}, seed {seed}{seeds[seed][1]}" for seed in seeds if seed not in values]
             if not values:
                 rows.append(f"| {bench}.{figure} | {corner} | 0 of {len(seeds)} | | | | {unit} |")
                 continue
