@@ -101,7 +101,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit 5db8bfd on a clean clone took 10 min 45 s of wall time on 8 cores and 72.1 minutes of CPU time (4,289 s user and 34 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. On a 2-core machine it would take about 40 minutes. The same run on 93e24c6 took 12 min 21 s and 83.7 minutes of CPU, so one run of this machine varies by about a sixth with the machine's speed. Before the trip, macro and VDDL benches were made cheaper (doc/failures.md), the same benches took 97.9 minutes of CPU on commit 177f29c and 127.6 minutes on d989e78, which is over the budget, with the same figures to every digit. On a 2-core machine the run of 93e24c6 would take about 45 minutes, its CPU time shared over two cores.
+The CI run of commit e3bdd02 on a clean clone took 10 min 48 s of wall time on 8 cores and 71.6 minutes of CPU time (4,264 s user and 34 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. It ended as the run of 5db8bfd did (64 tests passed, SIGNOFF OPEN with trip_current_sigma at 2.90% the only failure, SIGNOFF PASS for the reference), which took 10 min 45 s and 72.1 minutes of CPU. On a 2-core machine it would take about 40 minutes. The same run on 93e24c6 took 12 min 21 s and 83.7 minutes of CPU, so one run of this machine varies by about a sixth with the machine's speed. Before the trip, macro and VDDL benches were made cheaper (doc/failures.md), the same benches took 97.9 minutes of CPU on commit 177f29c and 127.6 minutes on d989e78, which is over the budget, with the same figures to every digit. On a 2-core machine the run of 93e24c6 would take about 45 minutes, its CPU time shared over two cores.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 
