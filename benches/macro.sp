@@ -24,10 +24,10 @@ Rcode_in2 code_in2 0 1k
 Rcode_in1 code_in1 vddl 1k
 Rcode_in0 code_in0 0 1k
 
-Xseq clk rst_n enable phase_a_req phase_b_req code_in3 code_in2 code_in1 code_in0 flag
+Xseq clk rst_n enable phase_a_req phase_b_req code_in3 code_in2 code_in1 code_in0 flag phase_on
 + pd phase_a phase_b comp_clk code3 code2 code1 code0 ready flag_out sequencer_cosim
 
-Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
+Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
 * electrode pair
 Rload e1 e2 20k

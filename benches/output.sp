@@ -36,7 +36,7 @@ Rcode0 code0_src code0 1k
 Rload e1 load_mid 20k
 Vmeter load_mid e2 0
 
-Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
+Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
 .control
 set num_threads=1

@@ -1,15 +1,17 @@
 * sequencer in Icarus through XSPICE bridges, outputs at VDDL with real edges
 
 .subckt sequencer_cosim clk rst_n enable phase_a_req phase_b_req code_in3 code_in2 code_in1 code_in0 flag
++ phase_on
 + pd phase_a phase_b comp_clk code3 code2 code1 code0 ready flag_out
 
 * inputs sampled at the middle of the VDDL swing
-Ain [clk rst_n enable phase_a_req phase_b_req code_in3 code_in2 code_in1 code_in0 flag]
-+ [d_clk d_rst_n d_enable d_req_a d_req_b d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_flag] to_logic
+Ain [clk rst_n enable phase_a_req phase_b_req code_in3 code_in2 code_in1 code_in0 flag phase_on]
++ [d_clk d_rst_n d_enable d_req_a d_req_b d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_flag d_phase_on]
++ to_logic
 .model to_logic adc_bridge(in_low={0.3*vdd_logic} in_high={0.7*vdd_logic})
 
-Aseq [d_clk d_rst_n d_enable d_req_a d_req_b d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_flag]
-+ [d_pd d_phase_a d_phase_b d_comp_clk d_code3 d_code2 d_code1 d_code0 d_ready d_flag_out] sequencer_vvp
+Aseq [d_clk d_rst_n d_enable d_req_a d_req_b d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_flag
++ d_phase_on] [d_pd d_phase_a d_phase_b d_comp_clk d_code3 d_code2 d_code1 d_code0 d_ready d_flag_out] sequencer_vvp
 .model sequencer_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 * output drivers, 2 ns edges and 1 kOhm as a standard cell would give

@@ -35,8 +35,9 @@ Rcode0 code0_src code0 1k
 * electrode pair at its highest load
 Rload e1 e2 30k
 Cflag flag 0 10f
+Cphase_on phase_on 0 10f
 
-Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
+Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
 * every vector on the 10 ns output grid, since the whole netlist is saved
 .options interp

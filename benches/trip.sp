@@ -95,8 +95,9 @@ Vmeter load_mid e2 0
 
 * sequencer input on the flag pin
 Cflag flag 0 10f
+Cphase_on phase_on 0 10f
 
-Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
+Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ Rcode0 code0 0 1k
 * electrodes
 Rload e1 e2 20k
 
-Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
+Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
 * KLU, because the sparse solver spent most of the slow corner's run time factorising. No
 * analysis here is a .noise, which KLU would break.

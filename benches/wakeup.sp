@@ -26,7 +26,7 @@ Rcode0 code0 0 1k
 * electrodes, idle and grounded by the bridge
 Rload e1 e2 20k
 
-Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
+Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
 .control
 set num_threads=1

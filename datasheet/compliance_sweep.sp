@@ -46,7 +46,7 @@ Bstair rload_k 0 V={rstep*min(steps, floor(max(0, time-tstart)/thold)
 Bload  e1 load_mid V={i(Vmeter)*v(rload_k)*1k}
 Vmeter load_mid e2 0
 
-Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag gopstimbias
+Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
 .control
 set num_threads=1

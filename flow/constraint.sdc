@@ -34,6 +34,11 @@ set_output_delay -min [expr {$clk_period * $io_min_share}] -clock clk $data_outp
 set_input_delay -max [expr {$clk_period * $io_max_share}] -clock clk -clock_fall [get_ports flag]
 set_input_delay -min [expr {$clk_period * $io_min_share}] -clock clk -clock_fall [get_ports flag]
 
+# phase_on comes back from the bridge after the rising edge that moved the phases. A guard
+# expiry can clear it at any time, which only clears flag_out through its gate.
+set_input_delay -max [expr {$clk_period * $io_max_share}] -clock clk [get_ports phase_on]
+set_input_delay -min [expr {$clk_period * $io_min_share}] -clock clk [get_ports phase_on]
+
 # derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -12,6 +12,7 @@ from measure.core import MeasureError, crossing, load, main_wrapper, report, set
 
 BLOCKS_DECK = "benches/model_blocks.sp"
 MACRO_DECK = "benches/output.sp"
+GUARD_DECK = "benches/guard.sp"
 MODEL_SOURCES = ["model/gopstimbias_model.sv", "model/agreement_tb.sv"]
 
 REFERENCE_RUNS = [f"{temp}_{supply}" for temp in ("cold", "middle", "hot") for supply in ("low", "high")]
@@ -20,6 +21,7 @@ FITS = ["current15", "out15", "sense15", "replica15", "current0", "out0", "sense
 LINE_HEADROOM = 1.0
 KNEE_DROP = 0.01
 WAKE_BAND = 0.02
+GUARD_OFF_NA = 1.0
 
 
 def parse_fits(text):
@@ -47,6 +49,17 @@ def printed(text, name):
         return float(values[-1])
     except ValueError:
         raise MeasureError(f"{name}: not a number '{values[-1]}'") from None
+
+
+def guard_time_us(text):
+    """The guard bench's guard time in us, from a run in which the guard ended the phase."""
+    time_ms = printed(text, "guard_time_ms")
+    current_na = printed(text, "guard_current_na")
+    if not (math.isfinite(time_ms) and time_ms > 0):
+        raise MeasureError(f"guard time {time_ms} ms is not a time")
+    if not (math.isfinite(current_na) and abs(current_na) < GUARD_OFF_NA):
+        raise MeasureError(f"the guard left {current_na} nA in the electrodes, so it never ended the phase")
+    return time_ms * 1e3
 
 
 def wake_fit(time, pd, current):
@@ -173,6 +186,10 @@ def main(argv):
     knee_wave = load(os.path.join(folder, "knee.dat"), ["load", "v(out)", "current"], scale="v-sweep")
     wake_wave = load(os.path.join(folder, "wake.dat"), ["pd", "current"])
     values = parameters(fits, knee_wave, wake_wave, vdd, temp)
+
+    # The guard runs on the whole macro with its clock stopped, since runs of the blocks
+    # alone stalled the solver in the reference's HBTs at the slow and fast corners.
+    values["guard_time_us"] = guard_time_us(spice(folder, "guard", deck(GUARD_DECK, header, netlist, root)))
     params = os.path.join(folder, "model_params.txt")
     write_parameters(params, values, f"written by measure/model.py from block runs at the {corner} corner")
 
@@ -191,6 +208,7 @@ def main(argv):
     report("wake_tau_us", values["wake_tau_ns"] * 1e-3)
     report("knee_headroom_v", values["knee_headroom_v"])
     report("trip_ratio_pct", values["trip_ratio"] * 100.0)
+    report("guard_time_us", values["guard_time_us"])
 
 
 if __name__ == "__main__":

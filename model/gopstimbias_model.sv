@@ -5,8 +5,10 @@
 // scaled by the reference current's dependence on temperature and VDDA, lowered by the array's
 // output conductance and cut at the compliance knee, and it settles after pd falls as a delayed
 // first-order step. FLAG is decided on each rising edge of comp_clk by comparing the return-leg
-// current with the replica's share of the programmed current. Every parameter comes from block
-// simulations at one corner, in the file named by the plusarg model_params.
+// current with the replica's share of the programmed current. The phase guard idles the bridge
+// once a phase request has lasted guard_time_us, until both requests have fallen, and phase_on
+// reports the bridge's guarded phase state. Every parameter comes from block simulations at one
+// corner, in the file named by the plusarg model_params.
 module gopstimbias_model (
     input  real        vdda,
     input  real        temp_c,
@@ -17,6 +19,7 @@ module gopstimbias_model (
     input  logic       comp_clk,
     input  logic [3:0] code,
     output logic       flag,
+    output logic       phase_on,
     output real        i_load_ua,
     output real        i_return_ua
 );
@@ -31,6 +34,7 @@ module gopstimbias_model (
   real reference_hot_low_ua, reference_hot_high_ua;
   real wake_delay_ns, wake_tau_ns;
   real trip_ratio;
+  real guard_time_us;
 
   localparam real Cold = -20.0;
   localparam real Middle = 32.5;
@@ -70,10 +74,11 @@ module gopstimbias_model (
       else if (name == "wake_delay_ns") wake_delay_ns = value;
       else if (name == "wake_tau_ns") wake_tau_ns = value;
       else if (name == "trip_ratio") trip_ratio = value;
+      else if (name == "guard_time_us") guard_time_us = value;
       else $fatal(1, "model: unknown parameter %s in %s", name, path);
     end
     $fclose(fd);
-    if (count != 17) $fatal(1, "model: %0d parameters in %s, expected 17", count, path);
+    if (count != 18) $fatal(1, "model: %0d parameters in %s, expected 18", count, path);
   endfunction
 
   // reference current, straight in VDDA between the supply runs and the parabola through
@@ -150,17 +155,57 @@ module gopstimbias_model (
     wait (pd === 1'b1);
   end
 
+  // phase guard
+  // The timer runs while a phase is requested and the macro is awake, holds in power-down and
+  // restarts once both requests are off. Any change of the inputs ends the pending expiry, which
+  // is then armed again for the time still left.
+  logic guarded = 1'b0;
+  bit guard_running = 1'b0;
+  real guard_spent_ns = 0.0;
+  realtime guard_resumed_at = 0.0;
+  event guard_changed;
+
+  always @(phase_a, phase_b, pd) begin
+    bit requested, running;
+    requested = phase_a === 1'b1 || phase_b === 1'b1;
+    if (!requested) guarded = 1'b0;
+    running = requested && pd === 1'b0 && !guarded;
+    if (guard_running && !running) guard_spent_ns += $realtime - guard_resumed_at;
+    if (!requested) guard_spent_ns = 0.0;
+    if (running && !guard_running) guard_resumed_at = $realtime;
+    guard_running = running;
+    ->guard_changed;
+  end
+
+  always begin
+    wait (loaded && guard_running);
+    fork : expiry
+      begin
+        #(guard_time_us * 1e3 - guard_spent_ns - ($realtime - guard_resumed_at));
+        guard_spent_ns = guard_time_us * 1e3;
+        guard_running = 1'b0;
+        guarded = 1'b1;
+      end
+      @(guard_changed);
+    join_any
+    disable expiry;
+  end
+
+  assign phase_on = pd === 1'b0 && (phase_a ^ phase_b) === 1'b1 && !guarded;
+
   // delivered and return-leg currents
-  // Between phases the dump switch returns the array current straight into RET.
+  // Between phases and once the guard has acted the dump switch returns the array current
+  // straight into RET.
   real source_ua = 0.0, programmed_ua = 0.0;
-  always @(vdda, temp_c, r_load_ohm, pd, phase_a, phase_b, code, wake, loaded) begin
+  always @(vdda, temp_c, r_load_ohm, pd, phase_a, phase_b, guarded, code, wake, loaded) begin
     if (loaded) begin
       programmed_ua = short_current_ua(code, vdda, temp_c) * wake;
       if (pd) source_ua = 0.0;
-      else if (phase_a ^ phase_b) source_ua = delivered_ua(programmed_ua, r_load_ohm + path_ohm, vdda);
+      else if ((phase_a ^ phase_b) && !guarded)
+        source_ua = delivered_ua(programmed_ua, r_load_ohm + path_ohm, vdda);
       else source_ua = delivered_ua(programmed_ua, path_ohm, vdda);
       i_return_ua = source_ua;
-      if (pd || !(phase_a ^ phase_b)) i_load_ua = 0.0;
+      if (pd || !(phase_a ^ phase_b) || guarded) i_load_ua = 0.0;
       else if (phase_a) i_load_ua = source_ua;
       else i_load_ua = -source_ua;
     end

@@ -11,6 +11,10 @@
 // a latch clock gate that is open while pd is low, so the comparator decides on the
 // falling clock edge, half a cycle away from every bridge change.
 //
+// flag_out is the synchronised flag gated by the bridge's phase_on, so it is low in
+// power-down, between phases and once the bridge's phase guard has ended a phase, with or
+// without the clock. The ready check reads the synchronised flag itself.
+//
 // Ports are scalar so that ngspice's d_cosim maps them one to one in declaration order.
 module sequencer (
     input  logic clk,
@@ -23,6 +27,7 @@ module sequencer (
     input  logic code_in1,
     input  logic code_in0,
     input  logic flag,
+    input  logic phase_on,
     output logic pd,
     output logic phase_a,
     output logic phase_b,
@@ -117,7 +122,12 @@ module sequencer (
   assign phase_a = awake && run_a;
   assign phase_b = awake && run_b;
   assign ready   = awake && (state == Ready);
-  assign flag_out = flag_sync;
+
+  // flag to the supply generator
+  // The flag latch powers up at random and flag_sync resets to 1, so flag_out passes the
+  // flag only while the bridge reports a phase on. The gate is combinational so that the
+  // guard, power-down or the VDDL monitor clears flag_out with the clock stopped.
+  assign flag_out = awake && phase_on && flag_sync;
   assign {code3, code2, code1, code0} = code;
 
   // comparator clock gate

@@ -7,6 +7,7 @@ module sequencer_reset_tb;
   localparam realtime SampleStep = 50.0;
 
   logic clk = 1'bx, rst_n = 1'bx, enable = 1'bx, phase_a_req = 1'bx, phase_b_req = 1'bx, flag = 1'bx;
+  logic phase_on = 1'bx;
   logic [3:0] code_in = 4'bx;
   wire pd, phase_a, phase_b, comp_clk, ready, flag_out;
   wire [3:0] code;
@@ -14,10 +15,15 @@ module sequencer_reset_tb;
   sequencer seq (
       .clk, .rst_n, .enable, .phase_a_req, .phase_b_req,
       .code_in3(code_in[3]), .code_in2(code_in[2]), .code_in1(code_in[1]), .code_in0(code_in[0]),
-      .flag, .pd, .phase_a, .phase_b, .comp_clk,
+      .flag, .phase_on, .pd, .phase_a, .phase_b, .comp_clk,
       .code3(code[3]), .code2(code[2]), .code1(code[1]), .code0(code[0]),
       .ready, .flag_out
   );
+
+  // bridge phase state once the inputs are known
+  bit bridge_known = 1'b0;
+  always @(bridge_known, pd, phase_a, phase_b)
+    if (bridge_known) phase_on = pd === 1'b0 && (phase_a ^ phase_b) === 1'b1;
 
   // output samples
   int unknown_outputs = 0;
@@ -76,6 +82,7 @@ module sequencer_reset_tb;
     phase_b_req = 1'b0;
     flag = 1'b0;
     code_in = 4'd9;
+    bridge_known = 1'b1;
     rst_n = 1'b1;
     clock_cycles(4);
 

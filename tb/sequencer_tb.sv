@@ -5,11 +5,14 @@ module sequencer_tb;
 
   localparam realtime HalfPeriod = 500.0;
   localparam realtime Step = 0.001;
-  localparam int TimeoutCycles = 4000;
+  localparam int TimeoutCycles = 12000;
   localparam int SettleCycles = 30;
   localparam int FirstReadyEdge = 32;
   localparam int HeldFlagCycles = 300;
   localparam real BandShare = 0.15;
+  localparam real DrivenLoadOhm = 20e3;
+  localparam real ShortLoadOhm = 100e3;
+  localparam int StuckRequestCycles = 5000;
 
   // stimulus and wiring
   logic clk = 1'b0;
@@ -17,26 +20,29 @@ module sequencer_tb;
   logic enable = 1'b0;
   logic phase_a_req = 1'b0, phase_b_req = 1'b0;
   logic [3:0] code_in = 4'd0;
-  real vdda = 3.3, temp_c = 27.0, r_load_ohm = 20e3;
+  real vdda = 3.3, temp_c = 27.0, r_load_ohm = DrivenLoadOhm;
 
-  wire pd, phase_a, phase_b, comp_clk, ready, flag_out, flag;
+  wire pd, phase_a, phase_b, comp_clk, ready, flag_out, flag, phase_on;
   wire [3:0] code;
   real i_load_ua, i_return_ua;
 
   sequencer seq (
       .clk, .rst_n, .enable, .phase_a_req, .phase_b_req,
       .code_in3(code_in[3]), .code_in2(code_in[2]), .code_in1(code_in[1]), .code_in0(code_in[0]),
-      .flag, .pd, .phase_a, .phase_b, .comp_clk,
+      .flag, .phase_on, .pd, .phase_a, .phase_b, .comp_clk,
       .code3(code[3]), .code2(code[2]), .code1(code[1]), .code0(code[0]),
       .ready, .flag_out
   );
 
   gopstimbias_model macro (
       .vdda, .temp_c, .r_load_ohm, .pd, .phase_a, .phase_b, .comp_clk, .code,
-      .flag, .i_load_ua, .i_return_ua
+      .flag, .phase_on, .i_load_ua, .i_return_ua
   );
 
-  always #(HalfPeriod) clk = ~clk;
+  // The clock can be held to run the guard without edges. It stays on its grid, so it
+  // must be released half a period before a falling edge.
+  bit clock_running = 1'b1;
+  always #(HalfPeriod) if (clock_running) clk = ~clk;
 
   // failure count
   int failures = 0;
@@ -74,6 +80,7 @@ module sequencer_tb;
   realtime enable_fell_at = -1, rst_fell_at = -1, ready_rose_at = -1;
   realtime phase_a_rose_at = -1, phase_a_fell_at = -1, phase_b_rose_at = -1, phase_b_fell_at = -1;
   realtime comp_clk_changed_at = -1, comp_clk_fell_at = -1;
+  realtime phase_on_fell_at = -1, flag_out_rose_at = -1, flag_out_fell_at = -1;
 
   always @(pd) pd_changed_at = $realtime;
   always @(posedge pd) pd_rose_at = $realtime;
@@ -86,12 +93,17 @@ module sequencer_tb;
   always @(posedge phase_b) phase_b_rose_at = $realtime;
   always @(negedge phase_b) phase_b_fell_at = $realtime;
   always @(negedge comp_clk) comp_clk_fell_at = $realtime;
+  always @(negedge phase_on) phase_on_fell_at = $realtime;
+  always @(posedge flag_out) flag_out_rose_at = $realtime;
+  always @(negedge flag_out) flag_out_fell_at = $realtime;
 
   // reference of the rules, stepped on each rising edge
   // sample[n] is the flag taken n edges before the current one, so the synchroniser's output
-  // at an edge is sample[2] and the check reads sample[2] and sample[3].
+  // at an edge is sample[2] and the check reads sample[2] and sample[3]. The guard runs from
+  // the edge that started a phase after both were off.
   logic awake_ref = 1'b0, ready_ref = 1'b0, run_a_ref = 1'b0, run_b_ref = 1'b0;
-  logic flag_out_ref = 1'b1;
+  logic flag_sync_ref = 1'b1;
+  realtime guard_since = -1;
   logic [3:0] code_ref = 4'd0;
   logic sample[0:3] = '{1'b1, 1'b1, 1'b1, 1'b1};
   int edge_index = -1;
@@ -103,7 +115,7 @@ module sequencer_tb;
       ready_ref = 1'b0;
       run_a_ref = 1'b0;
       run_b_ref = 1'b0;
-      flag_out_ref = 1'b1;
+      flag_sync_ref = 1'b1;
       code_ref = 4'd0;
       sample = '{1'b1, 1'b1, 1'b1, 1'b1};
       edge_index = -1;
@@ -112,7 +124,7 @@ module sequencer_tb;
       sample[2] = sample[1];
       sample[1] = sample[0];
       sample[0] = flag;
-      flag_out_ref = sample[1];
+      flag_sync_ref = sample[1];
       if (!enable) begin
         awake_ref = 1'b0;
         ready_ref = 1'b0;
@@ -128,6 +140,7 @@ module sequencer_tb;
         // A direct handover from one phase to the other leaves one idle cycle between them.
         next_a = ready_ref && phase_a_req && !phase_b_req && !run_b_ref;
         next_b = ready_ref && phase_b_req && !phase_a_req && !run_a_ref;
+        if ((next_a || next_b) && !(run_a_ref || run_b_ref)) guard_since = $realtime;
         run_a_ref = next_a;
         run_b_ref = next_b;
         if (edge_index >= FirstReadyEdge && sample[2] === 1'b0 && sample[3] === 1'b0)
@@ -137,10 +150,15 @@ module sequencer_tb;
   end
 
   // outputs against the reference
+  function automatic bit guarded_ref();
+    return guard_since >= 0 && $realtime - guard_since >= macro.guard_time_us * 1e3;
+  endfunction
+
   task automatic compare_outputs();
-    logic awake_now;
+    logic awake_now, bridge_on;
     real nominal;
     awake_now = rst_n === 1'b1 && enable === 1'b1 && awake_ref;
+    bridge_on = awake_now && (run_a_ref ^ run_b_ref) && !guarded_ref();
     check(pd === !awake_now, $sformatf("pd is %b, expected %b", pd, !awake_now));
     check(phase_a === (awake_now && run_a_ref),
           $sformatf("phase_a is %b, expected %b", phase_a, awake_now && run_a_ref));
@@ -150,22 +168,24 @@ module sequencer_tb;
     check(ready === (awake_now && ready_ref),
           $sformatf("ready is %b, expected %b", ready, awake_now && ready_ref));
     check(code === code_ref, $sformatf("model sees code %0d, expected %0d", code, code_ref));
-    check(flag_out === flag_out_ref,
-          $sformatf("flag_out is %b, expected %b", flag_out, flag_out_ref));
+    check(phase_on === bridge_on, $sformatf("phase_on is %b, expected %b", phase_on, bridge_on));
+    check(flag_out === (bridge_on && flag_sync_ref),
+          $sformatf("flag_out is %b, expected %b", flag_out, bridge_on && flag_sync_ref));
     check(comp_clk === (awake_now && !clk),
           $sformatf("comp_clk is %b with pd %b and clk %b", comp_clk, pd, clk));
 
     // delivered current
     nominal = 20.0 + 2.0 * code_ref;
-    if (awake_now && (run_a_ref ^ run_b_ref)) begin
+    if (bridge_on) begin
       check(run_a_ref ? i_load_ua > 0.0 : i_load_ua < 0.0,
             $sformatf("load current %.3f uA has the wrong sign for phase %s", i_load_ua,
                       run_a_ref ? "A" : "B"));
-      check($abs($abs(i_load_ua) - nominal) <= BandShare * nominal,
-            $sformatf("load current %.3f uA is outside %.0f%% of %.1f uA", i_load_ua,
-                      100.0 * BandShare, nominal));
+      if (r_load_ohm == DrivenLoadOhm)
+        check($abs($abs(i_load_ua) - nominal) <= BandShare * nominal,
+              $sformatf("load current %.3f uA is outside %.0f%% of %.1f uA", i_load_ua,
+                        100.0 * BandShare, nominal));
     end else begin
-      check(i_load_ua == 0.0, $sformatf("load current %.3f uA with no phase on", i_load_ua));
+      check(i_load_ua == 0.0, $sformatf("load current %.3f uA with the bridge idle", i_load_ua));
     end
   endtask
 
@@ -277,6 +297,8 @@ module sequencer_tb;
     at_edge(4, 100.0);
     check(pd === 1'b1 && phase_a === 1'b0 && phase_b === 1'b0 && ready === 1'b0 && comp_clk === 1'b0,
           "outputs not in power-down during reset");
+    check(flag === 1'b1 && seq.flag_sync === 1'b1 && flag_out === 1'b0,
+          "flag_out high in reset with the flag high");
     rst_n = 1'b1;
     phase_a_req = 1'b0;
     at_edge(6, 100.0);
@@ -284,6 +306,8 @@ module sequencer_tb;
     at_edge(8, 100.0);
     check(pd === 1'b1 && phase_a === 1'b0 && phase_b === 1'b0 && ready === 1'b0 && comp_clk === 1'b0,
           "outputs not in power-down after reset with enable low");
+    check(flag === 1'b1 && seq.flag_sync === 1'b1 && flag_out === 1'b0,
+          "flag_out high in power-down with the latch's power-up flag");
 
     // wake at code 10 while the requests change, with the model's own flag
     code_in = 4'd10;
@@ -482,10 +506,13 @@ module sequencer_tb;
       #(100.0);
       check(ready === 1'b0 && phase_a === 1'b0 && phase_b === 1'b0,
             $sformatf("ready or a phase at edge %0d of the wake with the flag held high", k));
+      check(flag_out === 1'b0,
+            $sformatf("flag_out high at edge %0d of the %s with the flag held high", k,
+                      k < SettleCycles ? "settling" : "check"));
     end
     phase_a_req = 1'b0;
     phase_b_req = 1'b0;
-    check(flag_out === 1'b1, "flag_out low with the flag held high");
+    check(seq.flag_sync === 1'b1, "synchronised flag low with the flag held high");
     release flag;
     expect_ready_at(HeldFlagCycles, HeldFlagCycles + 3);
 
@@ -531,6 +558,104 @@ module sequencer_tb;
     rst_n = 1'b1;
     at_edge(cycle + 5, 100.0);
     check(pd === 1'b1 && ready === 1'b0, "woke after reset with enable low");
+
+    // flag high in power-down
+    force flag = 1'b1;
+    at_edge(cycle + 3, 100.0);
+    check(seq.flag_sync === 1'b1 && flag_out === 1'b0, "flag_out high in power-down with the flag high");
+    release flag;
+
+    // flag high between the phases of a pulse
+    wake(4'd10, 100.0);
+    expect_ready_at(0, FirstReadyEdge);
+    force flag = 1'b1;
+    phase_a_req = 1'b1;
+    at_edge(cycle + 4, 100.0);
+    check(phase_on === 1'b1 && flag_out === 1'b1, "flag_out low in phase A with the flag high");
+    phase_a_req = 1'b0;
+    phase_b_req = 1'b1;
+    at_edge(cycle + 1, 250.0);
+    check(phase_a === 1'b0 && phase_b === 1'b0 && seq.flag_sync === 1'b1 && flag_out === 1'b0,
+          "flag_out high between phases A and B with the flag high");
+    check(flag_out_fell_at == phase_a_fell_at, "flag_out did not fall with phase A");
+    at_edge(cycle + 1, 250.0);
+    check(phase_b === 1'b1 && flag_out === 1'b1, "flag_out low in phase B with the flag high");
+    phase_b_req = 1'b0;
+    at_edge(cycle + 1, 250.0);
+    check(phase_b === 1'b0 && flag_out === 1'b0, "flag_out high after phase B with the flag high");
+    release flag;
+    at_edge(cycle + 4, 100.0);
+
+    // short current: the model's flag sets in phase A
+    r_load_ohm = ShortLoadOhm;
+    phase_a_req = 1'b1;
+    at_edge(cycle + 2, 100.0);
+    a_before = phase_a_rose_at;
+    at_edge(cycle + 3, 100.0);
+    check(i_load_ua > 0.0 && i_load_ua < (1.0 - BandShare) * 40.0 && flag === 1'b1,
+          $sformatf("the model drives %.3f uA with flag %b into the short load", i_load_ua, flag));
+    check(phase_on === 1'b1 && flag_out === 1'b1, "flag_out low in phase A with a short current");
+
+    // guard with the clock held high in phase A: flag_out and the current fall with no edge
+    mark = cycle;
+    clock_running = 1'b0;
+    fork
+      wait (phase_on === 1'b0);
+      #(macro.guard_time_us * 1e3 + 10000.0);
+    join_any
+    disable fork;
+    #(Step);
+    check(cycle == mark && clk === 1'b1, "a clock edge while the clock was held");
+    check(phase_on === 1'b0 && $abs(phase_on_fell_at - a_before - macro.guard_time_us * 1e3) < 1.0,
+          $sformatf("guard ended phase A %.3f us after it began, expected %.3f us",
+                    (phase_on_fell_at - a_before) / 1e3, macro.guard_time_us));
+    check(flag_out === 1'b0 && flag_out_fell_at == phase_on_fell_at,
+          "flag_out did not fall with phase_on when the guard acted with the clock held");
+    check(i_load_ua == 0.0 && i_return_ua > 0.0,
+          $sformatf("load current %.3f uA and dumped current %.3f uA after the guard", i_load_ua,
+                    i_return_ua));
+    check(phase_a === 1'b1 && pd === 1'b0, "sequencer left phase A while the clock was held");
+    $display("guard with the clock held: phase_on fell %.3f us into phase A, flag_out with it, %0d edges",
+             (phase_on_fell_at - a_before) / 1e3, cycle - mark);
+    #(10000.0);
+    check(flag_out === 1'b0 && i_load_ua == 0.0, "flag_out or the load current back with the clock held");
+
+    // clock back half a period before a falling edge, request still held
+    #(edge_at[mark] + 1000.0 * $ceil(($realtime - edge_at[mark]) / 1000.0) + 100.0 - $realtime);
+    clock_running = 1'b1;
+    at_edge(mark + 5, 250.0);
+    check(phase_a === 1'b1 && phase_on === 1'b0 && flag_out === 1'b0 && i_load_ua == 0.0,
+          "bridge not idle with the clock back and the request still held");
+    phase_a_req = 1'b0;
+    r_load_ohm = DrivenLoadOhm;
+    at_edge(cycle + 2, 100.0);
+    phase_a_req = 1'b1;
+    at_edge(cycle + 2, 250.0);
+    check(phase_on === 1'b1 && i_load_ua > 0.0, "phase A did not resume once the request had fallen");
+    phase_a_req = 1'b0;
+    at_edge(cycle + 2, 100.0);
+
+    // stuck request with the clock running
+    r_load_ohm = ShortLoadOhm;
+    phase_a_req = 1'b1;
+    at_edge(cycle + 1, 100.0);
+    mark = cycle;
+    a_before = phase_a_rose_at;
+    at_edge(mark + 5, 100.0);
+    check(flag_out === 1'b1, "flag_out low at the start of the stuck phase A with a short current");
+    at_edge(mark + StuckRequestCycles, 100.0);
+    check(phase_a === 1'b1 && phase_on === 1'b0, "guard did not end the stuck phase A");
+    check(phase_on_fell_at > a_before && phase_on_fell_at - a_before <= macro.guard_time_us * 1e3,
+          $sformatf("guard ended the stuck phase A %.3f us after it began, limit %.3f us",
+                    (phase_on_fell_at - a_before) / 1e3, macro.guard_time_us));
+    check(flag_out === 1'b0 && flag_out_fell_at == phase_on_fell_at && flag_out_rose_at < phase_on_fell_at,
+          "flag_out did not fall with phase_on when the guard ended the stuck phase");
+    check(i_load_ua == 0.0, $sformatf("load current %.3f uA after the guard", i_load_ua));
+    $display("stuck request with the clock running: phase_on fell %.3f us into phase A, load %.3f uA at %.3f ms",
+             (phase_on_fell_at - a_before) / 1e3, i_load_ua, ($realtime - a_before) / 1e6);
+    phase_a_req = 1'b0;
+    r_load_ohm = DrivenLoadOhm;
+    sleep(100.0);
 
     finish_run();
   end

@@ -81,6 +81,25 @@ def test_printed_figure_must_be_a_number():
         model.printed("nothing here\n", "iout_ua")
 
 
+def test_guard_time_in_microseconds():
+    text = "phase_ua = 39.45\nguard_time_ms = 2.012\nguard_current_na = 8.4e-12\n"
+    assert model.guard_time_us(text) == pytest.approx(2012.0)
+
+
+def test_guard_that_never_acted_fails():
+    # the run's length and the phase current, as the bench prints them when the phase never ends
+    text = "guard_time_ms = 4.978\nguard_current_na = 39452.4\n"
+    with pytest.raises(core.MeasureError, match="never ended"):
+        model.guard_time_us(text)
+
+
+@pytest.mark.parametrize("text", ["guard_time_ms = 2.012\n", "guard_time_ms = 2.0.1\nguard_current_na = 0\n",
+                                  "guard_time_ms = -2.012\nguard_current_na = 0\n"])
+def test_guard_run_cut_short_or_garbled_fails(text):
+    with pytest.raises(core.MeasureError):
+        model.guard_time_us(text)
+
+
 @pytest.mark.parametrize("model_ua, transistor_ua, expected", [(41.0, 40.0, 2.5), (39.0, 40.0, 2.5), (80.0, 40.0, 100.0)])
 def test_error_is_relative_to_the_transistors(model_ua, transistor_ua, expected):
     assert model.error_pct(model_ua, transistor_ua) == pytest.approx(expected)
@@ -121,6 +140,18 @@ def test_model_trips_at_its_ratio(tmp_path):
     # load steps 100 Ohm a decision, which moves the current by about 0.1%
     assert 90.5 < figures["trip_pct"] <= 91.0
     assert figures["clear_pct"] > 91.0
+
+
+def test_model_guard_idles_the_bridge_until_the_requests_fall(tmp_path):
+    figures = run_model(tmp_path, "model_trip_tb.sv")
+    # 2 ms of phase A with 50 us of power-down in it, which holds the timer
+    assert figures["power_down_phase_on"] == 0
+    assert figures["guard_us"] == pytest.approx(2000.0, abs=1e-3)
+    assert figures["guarded_load_ua"] == 0.0
+    assert figures["guarded_return_ua"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["guarded_later_phase_on"] == 0
+    assert figures["released_phase_on"] == 1
+    assert figures["released_load_ua"] == pytest.approx(-40.0, abs=1e-3)
 
 
 def test_model_refuses_a_short_parameter_file(tmp_path):

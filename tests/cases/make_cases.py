@@ -212,12 +212,12 @@ def model_blocks():
 
 def model_parameters():
     # round parameters for the model's own tests: 40 uA at code 10 at any temperature and
-    # supply, no output conductance, a 0.3 V knee and the trip at 91%
+    # supply, no output conductance, a 0.3 V knee, the trip at 91% and a 2 ms guard
     values = {"corner_vdd": 3.3, "corner_temp": 27, "current_code0_ua": 20, "current_code15_ua": 50,
               "out_short_v": 0.25, "path_ohm": 5000, "conductance_per_v": 0, "knee_headroom_v": 0.3,
               "reference_cold_low_ua": 5, "reference_cold_high_ua": 5, "reference_middle_low_ua": 5,
               "reference_middle_high_ua": 5, "reference_hot_low_ua": 5, "reference_hot_high_ua": 5,
-              "wake_delay_ns": 1000, "wake_tau_ns": 200, "trip_ratio": 0.91}
+              "wake_delay_ns": 1000, "wake_tau_ns": 200, "trip_ratio": 0.91, "guard_time_us": 2000}
     with open(os.path.join(HERE, "model_params.txt"), "w") as handle:
         handle.write(STAMP + "\n")
         handle.writelines(f"{name} {value}\n" for name, value in values.items())
