@@ -2,19 +2,38 @@
 
 .subckt reference vdda vss pd pd_b iref ota_out gate
 
-* branch, output and OTA current sources, 1 uA per w=1u l=5u unit
-Xpa   va      gate vdda vdda sg13_hv_pmos w=5u l=5u ng=5
-Xpb   vb      gate vdda vdda sg13_hv_pmos w=5u l=5u ng=5
-Xpout iref    gate vdda vdda sg13_hv_pmos w=5u l=5u ng=5
-Xptail tail   gate vdda vdda sg13_hv_pmos w=1u l=5u ng=1
-Xpload ota_out ota_out vdda vdda sg13_hv_pmos w=2u l=5u ng=2  ; output diode, kept whole when the loop bench opens ota_out from gate
+* branch, output and OTA current sources, 1 uA per w=1u l=5u unit or its scaled copy
+* The branch and output sources are 100 um2 each at the unit's W/L, since their mismatch
+* moves the output current one for one.
+Xpa   va      gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
+Xpb   vb      gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
+Xpout iref    gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
+Xptail tail   gate vdda vdda sg13_hv_pmos w=4u l=5u ng=4  ; 4 uA, keeps the loop fast with the larger pair and loads
+Xpload ota_out ota_out vdda vdda sg13_hv_pmos w=8u l=5u ng=8  ; output diode, kept whole when the loop bench opens ota_out from gate
 
-* Both R2 are 23 segments and R1 is 3, all of one 9.8 kOhm rppd segment.
+* Both R2 are 20 segments and R1 is 3, all of one 9.8 kOhm rppd segment.
 * Self-heating is off in the HBTs, since they dissipate about 1 uW and the
 * thermal node stalls DC sweeps.
 
-* area-1 branch
-Xqa  va va vss vss npn13G2 selft=0
+* area-1 branch, 16 unit devices
+* Every npn13G2 instance draws its own 10% emitter-area error, whatever its size, so the
+* branches use 16 and 128 units to bring the dVBE error to a quarter of one pair's.
+Xqa0 va va vss vss npn13G2 selft=0
+Xqa1 va va vss vss npn13G2 selft=0
+Xqa2 va va vss vss npn13G2 selft=0
+Xqa3 va va vss vss npn13G2 selft=0
+Xqa4 va va vss vss npn13G2 selft=0
+Xqa5 va va vss vss npn13G2 selft=0
+Xqa6 va va vss vss npn13G2 selft=0
+Xqa7 va va vss vss npn13G2 selft=0
+Xqa8 va va vss vss npn13G2 selft=0
+Xqa9 va va vss vss npn13G2 selft=0
+Xqa10 va va vss vss npn13G2 selft=0
+Xqa11 va va vss vss npn13G2 selft=0
+Xqa12 va va vss vss npn13G2 selft=0
+Xqa13 va va vss vss npn13G2 selft=0
+Xqa14 va va vss vss npn13G2 selft=0
+Xqa15 va va vss vss npn13G2 selft=0
 Xr2a0 va r2a_1 vss rppd w=1u l=37.6u b=0
 Xr2a1 r2a_1 r2a_2 vss rppd w=1u l=37.6u b=0
 Xr2a2 r2a_2 r2a_3 vss rppd w=1u l=37.6u b=0
@@ -34,10 +53,7 @@ Xr2a15 r2a_15 r2a_16 vss rppd w=1u l=37.6u b=0
 Xr2a16 r2a_16 r2a_17 vss rppd w=1u l=37.6u b=0
 Xr2a17 r2a_17 r2a_18 vss rppd w=1u l=37.6u b=0
 Xr2a18 r2a_18 r2a_19 vss rppd w=1u l=37.6u b=0
-Xr2a19 r2a_19 r2a_20 vss rppd w=1u l=37.6u b=0
-Xr2a20 r2a_20 r2a_21 vss rppd w=1u l=37.6u b=0
-Xr2a21 r2a_21 r2a_22 vss rppd w=1u l=37.6u b=0
-Xr2a22 r2a_22 vss vss rppd w=1u l=37.6u b=0
+Xr2a19 r2a_19 vss vss rppd w=1u l=37.6u b=0
 
 * branch node capacitors
 * With only wiring on the branch nodes, the area-1 HBT stopped the solver at the minimum step
@@ -45,7 +61,7 @@ Xr2a22 r2a_22 vss vss rppd w=1u l=37.6u b=0
 Xcva va vss cap_cmim w=8u l=8u  ; about 100 fF, branch pole stays above 100 MHz
 Xcvb vb vss cap_cmim w=8u l=8u
 
-* area-8 branch, eight unit devices
+* area-8 branch, 128 unit devices
 Xr10 vb r1_1 vss rppd w=1u l=37.6u b=0
 Xr11 r1_1 r1_2 vss rppd w=1u l=37.6u b=0
 Xr12 r1_2 vx vss rppd w=1u l=37.6u b=0
@@ -57,6 +73,126 @@ Xqb4 vx vx vss vss npn13G2 selft=0
 Xqb5 vx vx vss vss npn13G2 selft=0
 Xqb6 vx vx vss vss npn13G2 selft=0
 Xqb7 vx vx vss vss npn13G2 selft=0
+Xqb8 vx vx vss vss npn13G2 selft=0
+Xqb9 vx vx vss vss npn13G2 selft=0
+Xqb10 vx vx vss vss npn13G2 selft=0
+Xqb11 vx vx vss vss npn13G2 selft=0
+Xqb12 vx vx vss vss npn13G2 selft=0
+Xqb13 vx vx vss vss npn13G2 selft=0
+Xqb14 vx vx vss vss npn13G2 selft=0
+Xqb15 vx vx vss vss npn13G2 selft=0
+Xqb16 vx vx vss vss npn13G2 selft=0
+Xqb17 vx vx vss vss npn13G2 selft=0
+Xqb18 vx vx vss vss npn13G2 selft=0
+Xqb19 vx vx vss vss npn13G2 selft=0
+Xqb20 vx vx vss vss npn13G2 selft=0
+Xqb21 vx vx vss vss npn13G2 selft=0
+Xqb22 vx vx vss vss npn13G2 selft=0
+Xqb23 vx vx vss vss npn13G2 selft=0
+Xqb24 vx vx vss vss npn13G2 selft=0
+Xqb25 vx vx vss vss npn13G2 selft=0
+Xqb26 vx vx vss vss npn13G2 selft=0
+Xqb27 vx vx vss vss npn13G2 selft=0
+Xqb28 vx vx vss vss npn13G2 selft=0
+Xqb29 vx vx vss vss npn13G2 selft=0
+Xqb30 vx vx vss vss npn13G2 selft=0
+Xqb31 vx vx vss vss npn13G2 selft=0
+Xqb32 vx vx vss vss npn13G2 selft=0
+Xqb33 vx vx vss vss npn13G2 selft=0
+Xqb34 vx vx vss vss npn13G2 selft=0
+Xqb35 vx vx vss vss npn13G2 selft=0
+Xqb36 vx vx vss vss npn13G2 selft=0
+Xqb37 vx vx vss vss npn13G2 selft=0
+Xqb38 vx vx vss vss npn13G2 selft=0
+Xqb39 vx vx vss vss npn13G2 selft=0
+Xqb40 vx vx vss vss npn13G2 selft=0
+Xqb41 vx vx vss vss npn13G2 selft=0
+Xqb42 vx vx vss vss npn13G2 selft=0
+Xqb43 vx vx vss vss npn13G2 selft=0
+Xqb44 vx vx vss vss npn13G2 selft=0
+Xqb45 vx vx vss vss npn13G2 selft=0
+Xqb46 vx vx vss vss npn13G2 selft=0
+Xqb47 vx vx vss vss npn13G2 selft=0
+Xqb48 vx vx vss vss npn13G2 selft=0
+Xqb49 vx vx vss vss npn13G2 selft=0
+Xqb50 vx vx vss vss npn13G2 selft=0
+Xqb51 vx vx vss vss npn13G2 selft=0
+Xqb52 vx vx vss vss npn13G2 selft=0
+Xqb53 vx vx vss vss npn13G2 selft=0
+Xqb54 vx vx vss vss npn13G2 selft=0
+Xqb55 vx vx vss vss npn13G2 selft=0
+Xqb56 vx vx vss vss npn13G2 selft=0
+Xqb57 vx vx vss vss npn13G2 selft=0
+Xqb58 vx vx vss vss npn13G2 selft=0
+Xqb59 vx vx vss vss npn13G2 selft=0
+Xqb60 vx vx vss vss npn13G2 selft=0
+Xqb61 vx vx vss vss npn13G2 selft=0
+Xqb62 vx vx vss vss npn13G2 selft=0
+Xqb63 vx vx vss vss npn13G2 selft=0
+Xqb64 vx vx vss vss npn13G2 selft=0
+Xqb65 vx vx vss vss npn13G2 selft=0
+Xqb66 vx vx vss vss npn13G2 selft=0
+Xqb67 vx vx vss vss npn13G2 selft=0
+Xqb68 vx vx vss vss npn13G2 selft=0
+Xqb69 vx vx vss vss npn13G2 selft=0
+Xqb70 vx vx vss vss npn13G2 selft=0
+Xqb71 vx vx vss vss npn13G2 selft=0
+Xqb72 vx vx vss vss npn13G2 selft=0
+Xqb73 vx vx vss vss npn13G2 selft=0
+Xqb74 vx vx vss vss npn13G2 selft=0
+Xqb75 vx vx vss vss npn13G2 selft=0
+Xqb76 vx vx vss vss npn13G2 selft=0
+Xqb77 vx vx vss vss npn13G2 selft=0
+Xqb78 vx vx vss vss npn13G2 selft=0
+Xqb79 vx vx vss vss npn13G2 selft=0
+Xqb80 vx vx vss vss npn13G2 selft=0
+Xqb81 vx vx vss vss npn13G2 selft=0
+Xqb82 vx vx vss vss npn13G2 selft=0
+Xqb83 vx vx vss vss npn13G2 selft=0
+Xqb84 vx vx vss vss npn13G2 selft=0
+Xqb85 vx vx vss vss npn13G2 selft=0
+Xqb86 vx vx vss vss npn13G2 selft=0
+Xqb87 vx vx vss vss npn13G2 selft=0
+Xqb88 vx vx vss vss npn13G2 selft=0
+Xqb89 vx vx vss vss npn13G2 selft=0
+Xqb90 vx vx vss vss npn13G2 selft=0
+Xqb91 vx vx vss vss npn13G2 selft=0
+Xqb92 vx vx vss vss npn13G2 selft=0
+Xqb93 vx vx vss vss npn13G2 selft=0
+Xqb94 vx vx vss vss npn13G2 selft=0
+Xqb95 vx vx vss vss npn13G2 selft=0
+Xqb96 vx vx vss vss npn13G2 selft=0
+Xqb97 vx vx vss vss npn13G2 selft=0
+Xqb98 vx vx vss vss npn13G2 selft=0
+Xqb99 vx vx vss vss npn13G2 selft=0
+Xqb100 vx vx vss vss npn13G2 selft=0
+Xqb101 vx vx vss vss npn13G2 selft=0
+Xqb102 vx vx vss vss npn13G2 selft=0
+Xqb103 vx vx vss vss npn13G2 selft=0
+Xqb104 vx vx vss vss npn13G2 selft=0
+Xqb105 vx vx vss vss npn13G2 selft=0
+Xqb106 vx vx vss vss npn13G2 selft=0
+Xqb107 vx vx vss vss npn13G2 selft=0
+Xqb108 vx vx vss vss npn13G2 selft=0
+Xqb109 vx vx vss vss npn13G2 selft=0
+Xqb110 vx vx vss vss npn13G2 selft=0
+Xqb111 vx vx vss vss npn13G2 selft=0
+Xqb112 vx vx vss vss npn13G2 selft=0
+Xqb113 vx vx vss vss npn13G2 selft=0
+Xqb114 vx vx vss vss npn13G2 selft=0
+Xqb115 vx vx vss vss npn13G2 selft=0
+Xqb116 vx vx vss vss npn13G2 selft=0
+Xqb117 vx vx vss vss npn13G2 selft=0
+Xqb118 vx vx vss vss npn13G2 selft=0
+Xqb119 vx vx vss vss npn13G2 selft=0
+Xqb120 vx vx vss vss npn13G2 selft=0
+Xqb121 vx vx vss vss npn13G2 selft=0
+Xqb122 vx vx vss vss npn13G2 selft=0
+Xqb123 vx vx vss vss npn13G2 selft=0
+Xqb124 vx vx vss vss npn13G2 selft=0
+Xqb125 vx vx vss vss npn13G2 selft=0
+Xqb126 vx vx vss vss npn13G2 selft=0
+Xqb127 vx vx vss vss npn13G2 selft=0
 Xr2b0 vb r2b_1 vss rppd w=1u l=37.6u b=0
 Xr2b1 r2b_1 r2b_2 vss rppd w=1u l=37.6u b=0
 Xr2b2 r2b_2 r2b_3 vss rppd w=1u l=37.6u b=0
@@ -76,16 +212,13 @@ Xr2b15 r2b_15 r2b_16 vss rppd w=1u l=37.6u b=0
 Xr2b16 r2b_16 r2b_17 vss rppd w=1u l=37.6u b=0
 Xr2b17 r2b_17 r2b_18 vss rppd w=1u l=37.6u b=0
 Xr2b18 r2b_18 r2b_19 vss rppd w=1u l=37.6u b=0
-Xr2b19 r2b_19 r2b_20 vss rppd w=1u l=37.6u b=0
-Xr2b20 r2b_20 r2b_21 vss rppd w=1u l=37.6u b=0
-Xr2b21 r2b_21 r2b_22 vss rppd w=1u l=37.6u b=0
-Xr2b22 r2b_22 vss vss rppd w=1u l=37.6u b=0
+Xr2b19 r2b_19 vss vss rppd w=1u l=37.6u b=0
 
 * OTA first stage
-Xin1 mir va tail vdda sg13_hv_pmos w=20u l=4u ng=4  ; 80 um2 for offset
-Xin2 o1  vb tail vdda sg13_hv_pmos w=20u l=4u ng=4
-Xld1 mir mir vss vss sg13_hv_nmos w=2u l=16u ng=1
-Xld2 o1  mir vss vss sg13_hv_nmos w=2u l=16u ng=1
+Xin1 mir va tail vdda sg13_hv_pmos w=40u l=8u ng=4  ; 320 um2, offset enters dVBE directly
+Xin2 o1  vb tail vdda sg13_hv_pmos w=40u l=8u ng=4
+Xld1 mir mir vss vss sg13_hv_nmos w=4u l=32u ng=1  ; 128 um2 at the second stage's unit W/L
+Xld2 o1  mir vss vss sg13_hv_nmos w=4u l=32u ng=1
 
 * OTA second stage and compensation
 * The compensation capacitor goes from o1 to ground, not across the second stage. The gate line
@@ -102,15 +235,31 @@ Xcc  o1 vss cap_cmim w=45u l=45u  ; about 3 pF, dominant pole near 0.25 MHz loop
 * only the 1/200 hold copy is left, which sets the hysteresis. The hold copy
 * and the keeper's leakage keep the false low state and the zero state out
 * of any DC solution.
-Xqdet   det va vss vss npn13G2 selft=0
+* Qdet is 16 units like the area-1 diode, so that it sees the same current per unit.
+Xqdet0 det va vss vss npn13G2 selft=0
+Xqdet1 det va vss vss npn13G2 selft=0
+Xqdet2 det va vss vss npn13G2 selft=0
+Xqdet3 det va vss vss npn13G2 selft=0
+Xqdet4 det va vss vss npn13G2 selft=0
+Xqdet5 det va vss vss npn13G2 selft=0
+Xqdet6 det va vss vss npn13G2 selft=0
+Xqdet7 det va vss vss npn13G2 selft=0
+Xqdet8 det va vss vss npn13G2 selft=0
+Xqdet9 det va vss vss npn13G2 selft=0
+Xqdet10 det va vss vss npn13G2 selft=0
+Xqdet11 det va vss vss npn13G2 selft=0
+Xqdet12 det va vss vss npn13G2 selft=0
+Xqdet13 det va vss vss npn13G2 selft=0
+Xqdet14 det va vss vss npn13G2 selft=0
+Xqdet15 det va vss vss npn13G2 selft=0
 Xpsense sense gate vdda vdda sg13_hv_pmos w=1u l=8u ng=1
 Xpsw    det detb sense vdda sg13_hv_pmos w=1u l=1u ng=1
 Xphold  det gate vdda vdda sg13_hv_pmos w=0.5u l=100u ng=1  ; 25 nA once running
-Xpkeep  det vdda vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1  ; off-state leakage, 10 pA cold
+Xpkeep  det vdda vdda vdda sg13_hv_pmos w=160u l=0.5u ng=16  ; off-state leakage, 160 pA cold, sixteen times that of one Qdet unit
 Xinvp   detb det vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 Xinvn   detb det vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 Xcdetb  detb vss cap_cmim w=12u l=12u  ; slows the release edge, which otherwise stalls the solver at low supply
-Xccp    vdda det cap_cmim w=6u l=6u  ; holds det high on a fast supply ramp
+Xccp    vdda det cap_cmim w=24u l=24u  ; holds det high on a fast supply ramp, against 16 Qdet units
 Xinjen  injs pd vdda vdda sg13_hv_pmos w=1u l=1u ng=1
 Xinj    o1 detb injs vdda sg13_hv_pmos w=0.5u l=20u ng=1  ; about 2 uA, twice the tail
 

@@ -14,25 +14,25 @@ SEGMENT = {"w": "1u", "l": "37.6u", "b": "0"}
 # Each row is one schematic device: name, PCell, parameters, position.
 # A MOS position is (row, order); a tuple of orders splits the device into
 # single-finger units placed at those orders. HBTs sit at (row, column) of
-# the 5x5 array or beside it, and resistors at an index of the segment array;
+# the 14x14 array or beside it, and resistors at an index of the segment array;
 # free places in either array become shorted dummies.
 DEVICES = [
     # mirror row, branches and output in common centroid
-    ("Xpa", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
-    ("Xpb", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", (2, 6, 9, 10, 13))),
-    ("Xpout", "pmosHV", {"w": "5u", "l": "5u", "ng": "5"}, ("mirror", (3, 4, 7, 12, 14))),
-    ("Xpload", "pmosHV", {"w": "2u", "l": "5u", "ng": "2"}, ("mirror", (0, 16))),
-    ("Xptail", "pmosHV", {"w": "1u", "l": "5u", "ng": "1"}, ("mirror", 17)),
+    ("Xpa", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
+    ("Xpb", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (2, 6, 9, 10, 13))),
+    ("Xpout", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (3, 4, 7, 12, 14))),
+    ("Xpload", "pmosHV", {"w": "8u", "l": "5u", "ng": "8"}, ("mirror", (0, 16, 17, 18, 19, 20, 21, 22))),
+    ("Xptail", "pmosHV", {"w": "4u", "l": "5u", "ng": "4"}, ("mirror", (23, 24, 25, 26))),
 
     # OTA input pair and start-up
-    ("Xin1", "pmosHV", {"w": "20u", "l": "4u", "ng": "4"}, ("pair", (0, 3, 4, 7))),
-    ("Xin2", "pmosHV", {"w": "20u", "l": "4u", "ng": "4"}, ("pair", (1, 2, 5, 6))),
+    ("Xin1", "pmosHV", {"w": "40u", "l": "8u", "ng": "4"}, ("pair", (0, 3, 4, 7))),
+    ("Xin2", "pmosHV", {"w": "40u", "l": "8u", "ng": "4"}, ("pair", (1, 2, 5, 6))),
     ("Xinj", "pmosHV", {"w": "0.5u", "l": "20u", "ng": "1"}, ("pair", 8)),
     ("Xpsense", "pmosHV", {"w": "1u", "l": "8u", "ng": "1"}, ("pair", 9)),
     ("Xpsw", "pmosHV", {"w": "1u", "l": "1u", "ng": "1"}, ("pair", 10)),
     ("Xinjen", "pmosHV", {"w": "1u", "l": "1u", "ng": "1"}, ("pair", 11)),
     ("Xinvp", "pmosHV", {"w": "0.5u", "l": "2u", "ng": "1"}, ("pair", 12)),
-    ("Xpkeep", "pmosHV", {"w": "10u", "l": "0.5u", "ng": "1"}, ("pair", 13)),
+    ("Xpkeep", "pmosHV", {"w": "160u", "l": "0.5u", "ng": "16"}, ("pair", 13)),
 
     # hold copy and power-down
     ("Xphold", "pmosHV", {"w": "0.5u", "l": "100u", "ng": "1"}, ("hold", 0)),
@@ -42,22 +42,11 @@ DEVICES = [
 
     # NMOS, first-stage loads between the halves of the second stage
     ("Xcs", "nmosHV", {"w": "8u", "l": "16u", "ng": "4"}, ("nmos", (0, 1, 4, 5))),
-    ("Xld1", "nmosHV", {"w": "2u", "l": "16u", "ng": "1"}, ("nmos", 2)),
-    ("Xld2", "nmosHV", {"w": "2u", "l": "16u", "ng": "1"}, ("nmos", 3)),
+    ("Xld1", "nmosHV", {"w": "4u", "l": "32u", "ng": "1"}, ("nmos", 2)),
+    ("Xld2", "nmosHV", {"w": "4u", "l": "32u", "ng": "1"}, ("nmos", 3)),
     ("Xinvn", "nmosHV", {"w": "0.5u", "l": "2u", "ng": "1"}, ("nmos", 6)),
     ("Xpdo1", "nmosHV", {"w": "1u", "l": "0.6u", "ng": "1"}, ("nmos", 7)),
 
-    # HBTs
-    ("Xqa", "npn13G2", {}, ("hbt", (2, 2))),
-    ("Xqb0", "npn13G2", {}, ("hbt", (1, 1))),
-    ("Xqb1", "npn13G2", {}, ("hbt", (1, 2))),
-    ("Xqb2", "npn13G2", {}, ("hbt", (1, 3))),
-    ("Xqb3", "npn13G2", {}, ("hbt", (2, 1))),
-    ("Xqb4", "npn13G2", {}, ("hbt", (2, 3))),
-    ("Xqb5", "npn13G2", {}, ("hbt", (3, 1))),
-    ("Xqb6", "npn13G2", {}, ("hbt", (3, 2))),
-    ("Xqb7", "npn13G2", {}, ("hbt", (3, 3))),
-    ("Xqdet", "npn13G2", {}, ("hbt", (2, 5))),
 
     # compensation and branch node capacitors
     ("Xcc", "cmim", {"w": "45u", "l": "45u"}, ("caps", 0)),
@@ -66,69 +55,34 @@ DEVICES = [
 
     # start-up capacitors
     ("Xcdetb", "cmim", {"w": "12u", "l": "12u"}, ("startcaps", 0)),
-    ("Xccp", "cmim", {"w": "6u", "l": "6u"}, ("startcaps", 1)),
+    ("Xccp", "cmim", {"w": "24u", "l": "24u"}, ("startcaps", 1)),
 
-    # R2 of the area-1 branch
-    ("Xr2a0", "rppd", SEGMENT, ("resistors", 2)),
-    ("Xr2a1", "rppd", SEGMENT, ("resistors", 3)),
-    ("Xr2a2", "rppd", SEGMENT, ("resistors", 6)),
-    ("Xr2a3", "rppd", SEGMENT, ("resistors", 9)),
-    ("Xr2a4", "rppd", SEGMENT, ("resistors", 10)),
-    ("Xr2a5", "rppd", SEGMENT, ("resistors", 13)),
-    ("Xr2a6", "rppd", SEGMENT, ("resistors", 14)),
-    ("Xr2a7", "rppd", SEGMENT, ("resistors", 17)),
-    ("Xr2a8", "rppd", SEGMENT, ("resistors", 18)),
-    ("Xr2a9", "rppd", SEGMENT, ("resistors", 21)),
-    ("Xr2a10", "rppd", SEGMENT, ("resistors", 25)),
-    ("Xr2a11", "rppd", SEGMENT, ("resistors", 28)),
-    ("Xr2a12", "rppd", SEGMENT, ("resistors", 29)),
-    ("Xr2a13", "rppd", SEGMENT, ("resistors", 32)),
-    ("Xr2a14", "rppd", SEGMENT, ("resistors", 33)),
-    ("Xr2a15", "rppd", SEGMENT, ("resistors", 36)),
-    ("Xr2a16", "rppd", SEGMENT, ("resistors", 37)),
-    ("Xr2a17", "rppd", SEGMENT, ("resistors", 40)),
-    ("Xr2a18", "rppd", SEGMENT, ("resistors", 41)),
-    ("Xr2a19", "rppd", SEGMENT, ("resistors", 44)),
-    ("Xr2a20", "rppd", SEGMENT, ("resistors", 45)),
-    ("Xr2a21", "rppd", SEGMENT, ("resistors", 47)),
-    ("Xr2a22", "rppd", SEGMENT, ("resistors", 48)),
-
-    # R2 of the area-8 branch
-    ("Xr2b0", "rppd", SEGMENT, ("resistors", 4)),
-    ("Xr2b1", "rppd", SEGMENT, ("resistors", 5)),
-    ("Xr2b2", "rppd", SEGMENT, ("resistors", 7)),
-    ("Xr2b3", "rppd", SEGMENT, ("resistors", 8)),
-    ("Xr2b4", "rppd", SEGMENT, ("resistors", 11)),
-    ("Xr2b5", "rppd", SEGMENT, ("resistors", 12)),
-    ("Xr2b6", "rppd", SEGMENT, ("resistors", 15)),
-    ("Xr2b7", "rppd", SEGMENT, ("resistors", 16)),
-    ("Xr2b8", "rppd", SEGMENT, ("resistors", 19)),
-    ("Xr2b9", "rppd", SEGMENT, ("resistors", 20)),
-    ("Xr2b10", "rppd", SEGMENT, ("resistors", 23)),
-    ("Xr2b11", "rppd", SEGMENT, ("resistors", 24)),
-    ("Xr2b12", "rppd", SEGMENT, ("resistors", 27)),
-    ("Xr2b13", "rppd", SEGMENT, ("resistors", 31)),
-    ("Xr2b14", "rppd", SEGMENT, ("resistors", 34)),
-    ("Xr2b15", "rppd", SEGMENT, ("resistors", 35)),
-    ("Xr2b16", "rppd", SEGMENT, ("resistors", 38)),
-    ("Xr2b17", "rppd", SEGMENT, ("resistors", 39)),
-    ("Xr2b18", "rppd", SEGMENT, ("resistors", 42)),
-    ("Xr2b19", "rppd", SEGMENT, ("resistors", 43)),
-    ("Xr2b20", "rppd", SEGMENT, ("resistors", 46)),
-    ("Xr2b21", "rppd", SEGMENT, ("resistors", 49)),
-    ("Xr2b22", "rppd", SEGMENT, ("resistors", 50)),
-
-    # R1
-    ("Xr10", "rppd", SEGMENT, ("resistors", 22)),
-    ("Xr11", "rppd", SEGMENT, ("resistors", 26)),
-    ("Xr12", "rppd", SEGMENT, ("resistors", 30)),
 ]
+
+# HBTs: the 16 area-1 units in the centre of the 12x12 core, the 128 area-8 units around
+# them, a ring of dummies, and the detector's 16 units in a block at the right
+AREA1 = [(row, column) for row in range(5, 9) for column in range(5, 9)]
+AREA8 = [(row, column) for row in range(1, 13) for column in range(1, 13) if (row, column) not in AREA1]
+DETECTOR = [(row, column) for row in range(5, 9) for column in range(14, 18)]
+DEVICES += [(f"Xqa{k}", "npn13G2", {}, ("hbt", place)) for k, place in enumerate(AREA1)]
+DEVICES += [(f"Xqb{k}", "npn13G2", {}, ("hbt", place)) for k, place in enumerate(AREA8)]
+DEVICES += [(f"Xqdet{k}", "npn13G2", {}, ("hbt", place)) for k, place in enumerate(DETECTOR)]
+
+# resistors: R1 on the row's centre, the two R2 strings in pairs mirrored about it,
+# two dummies at each end
+R1_SLOTS = (19, 23, 27)
+LEFT = [slot for slot in range(2, 23) if slot not in R1_SLOTS]
+R2A_SLOTS = sorted([slot for k, slot in enumerate(LEFT) if k % 4 in (0, 3)] + [46 - slot for k, slot in enumerate(LEFT) if k % 4 in (0, 3)])
+R2B_SLOTS = sorted([slot for k, slot in enumerate(LEFT) if k % 4 in (1, 2)] + [46 - slot for k, slot in enumerate(LEFT) if k % 4 in (1, 2)])
+DEVICES += [(f"Xr2a{k}", "rppd", SEGMENT, ("resistors", slot)) for k, slot in enumerate(R2A_SLOTS)]
+DEVICES += [(f"Xr2b{k}", "rppd", SEGMENT, ("resistors", slot)) for k, slot in enumerate(R2B_SLOTS)]
+DEVICES += [(f"Xr1{k}", "rppd", SEGMENT, ("resistors", slot)) for k, slot in enumerate(R1_SLOTS)]
 
 # Rows of groups from the bottom up. Each row has a band of routing tracks
 # above it, and nets that reach several bands meet on trunks at the right.
 FLOORPLAN = [["resistors"], ["hbt", "caps"], ["nmos"], ["mirror"], ["pair", "startcaps"], ["hold"]]
-HBT_ARRAY = 5
-RESISTOR_SLOTS = 53
+HBT_ARRAY = 14
+RESISTOR_SLOTS = 47
 
 MODELS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "npn13g2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim"}
 COMPARED = {"pmosHV": ("w", "l", "ng"), "nmosHV": ("w", "l", "ng"), "rppd": ("w", "l", "b"), "cmim": ("w", "l"), "npn13G2": ()}
