@@ -8,7 +8,7 @@ MACRO   := build/signoff/gopstimbias.sim.macro/spec/macro/typ
 
 JOBS    ?= 4
 
-.PHONY: all setup sequencer sequencer-bench flow model-params therapy macro test pytest signoff crossings startup-seeds curves clean
+.PHONY: all setup sequencer sequencer-bench flow model-params therapy macro test pytest signoff crossings startup-seeds yield curves clean
 
 all: sequencer layout
 
@@ -86,6 +86,16 @@ startup-seeds: setup
 	  $(SIGNOFF) sim build/skew/$$skew.toml startup --corner $$corner --samples 40 \
 	    -j $(JOBS) --out build/skew/run-$$skew-$$corner; \
 	done; done 2>&1 | tee build/skew/summary.log
+
+# runs outside CI: the output current and the trip over 40 mismatch seeds at the slow and fast
+# corners, gathered into doc/yield.md
+YIELD_RUNS := build/yield
+
+yield: setup sequencer layout
+	mkdir -p $(YIELD_RUNS)
+	$(SIGNOFF) sim yield/yield.toml output trip --corner slow,fast --samples 40 --at code=10 \
+	  -j $(JOBS) --out $(YIELD_RUNS) 2>&1 | tee $(YIELD_RUNS)/summary.log
+	$(PYTHON) yield/summary.py $(YIELD_RUNS) doc/yield.md
 
 # datasheet curves in doc/: the sweeps of datasheet/ and the transient benches at the three
 # corners, the compliance sweep at the lowest supply
