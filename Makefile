@@ -92,9 +92,9 @@ startup-seeds: setup
 YIELD_RUNS := build/yield
 
 yield: setup sequencer layout
-	mkdir -p $(YIELD_RUNS)
+	rm -rf $(YIELD_RUNS)
 	$(SIGNOFF) sim yield/yield.toml output trip --corner slow,fast --samples 40 --at code=10 \
-	  -j $(JOBS) --out $(YIELD_RUNS) 2>&1 | tee $(YIELD_RUNS)/summary.log
+	  -j $(JOBS) --out $(YIELD_RUNS) 2>&1 | tee $(YIELD_RUNS).log
 	$(PYTHON) yield/summary.py $(YIELD_RUNS) doc/yield.md
 
 # datasheet curves in doc/: the sweeps of datasheet/ and the transient benches at the three

@@ -13,12 +13,24 @@ COMMAND = "make yield"
 
 def values_of(folder):
     found = {}
+    log = folder / "run.log"
+    if log.exists() and re.search(r"simulation\(s\) aborted|Timestep too small", log.read_text()):
+        return found
     for log in ("run.log", "post.log"):
         path = folder / log
         if path.exists():
             for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M):
                 found[name] = float(value)
     return found
+
+
+def stall_of(runs, bench, corner, seed):
+    for folder in (runs / "spec" / bench).glob(f"{corner}*_sample_{seed}"):
+        found = re.search(r"Timestep too small; time = ([-+0-9.eE]+).*?trouble with (node \"[^\"]+\"|\S+)", (folder / "run.log").read_text())
+        if found:
+            where = found[2].split(":")[0].removesuffix("-instance")
+            return f": timestep too small at {float(found[1]) * 1e6:.2f} us, at {where}"
+    return ""
 
 
 def seeds_of(runs, bench, corner):
@@ -37,7 +49,7 @@ def main(runs, target):
         for corner in CORNERS:
             seeds = seeds_of(runs, bench, corner)
             values = {seed: found[figure] for seed, found in seeds.items() if figure in found}
-            stalls += [f"{bench} bench, {corner}, seed {seed}" for seed in seeds if seed not in values and figure == FIGURES[[f[0] for f in FIGURES].index(bench)][1]]
+            stalls += [f"{bench} bench, {corner}, seed {seed}{stall_of(runs, bench, corner, seed)}" for seed in seeds if seed not in values]
             if not values:
                 rows.append(f"| {bench}.{figure} | {corner} | 0 of {len(seeds)} | | | | {unit} |")
                 continue
@@ -59,7 +71,8 @@ def main(runs, target):
         "best-case passives), with the reference extracted from its layout and every other block as its schematic. "
         f"The run is `{COMMAND}` on commit {commit}, which runs "
         "`signoff sim yield/yield.toml output trip --corner slow,fast --samples 40 --at code=10` "
-        "and then `python3 yield/summary.py build/yield doc/yield.md`.",
+        "and then `python3 yield/summary.py build/yield doc/yield.md`. "
+        "The trip bench's iref_ua is the code-10 current held before the load rises.",
         "",
         "| figure | corner | seeds | min | max | sigma/mean (%) | unit |",
         "|---|---|---|---|---|---|---|",
@@ -73,7 +86,9 @@ def main(runs, target):
     else:
         lines += ["Every seed that completed lands inside both windows.", ""]
     if stalls:
-        lines += ["## Runs that gave no figure", ""] + [f"- {stall}" for stall in stalls] + [""]
+        lines += ["## Runs that gave no figure", "",
+                  "These runs stopped in ngspice. Device names are those of the extracted netlist, build/pex/reference.spice.", ""]
+        lines += [f"- {stall}" for stall in sorted(set(stalls))] + [""]
     Path(target).write_text("\n".join(lines))
     print("\n".join(rows + misses + stalls))
 
