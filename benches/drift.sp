@@ -24,26 +24,48 @@ Rload out 0 25k
 
 .control
 set num_threads=1
-* A 1000 TOhm shunt on every node lets each sweep point converge from the last.
-* Without it ngspice falls back to a transient operating point and can land
-* on the reference's zero state. At 1 and 10 TOhm the shunt outweighed the start-up
-* keeper's leakage at some points (ff and -10 C, ss and 0 C at 3.6 V) and itself held the
-* reference at zero.
+* A fresh operating point at each supply and temperature, not a DC sweep. Continuation
+* from the last point, across a temperature step, carried the 16:128 reference into states
+* that no operating point at the same supply and temperature gives, and the states changed
+* with the analysis run before: 101 uA at typ, 30 C and 2.8 V against 40.0 uA, and 33.6 uA
+* at ss, 27 C and 3.3 V against 36.6 uA.
+* A 1000 TOhm shunt on every node helps Newton before the transient fallback.
 option rshunt=1e15
 save v(out)
 
-dc Vdda 3.3 3.3 0.1 temp 27 27 1
-let iout_ua = mean(v(out)) / 25k * 1e6
+option temp=27
+alter Vdda dc=3.3
+op
+let iout_ua = v(out) / 25k * 1e6
 echo "iout_27c_ua = $&iout_ua"
 set iout_nominal = $&iout_ua
+set iout_min = $&iout_ua
+set iout_max = $&iout_ua
 
-dc Vdda 2.8 3.6 0.1 temp -20 85 5
-let deviation = abs(v(out) / 25k * 1e6 / $iout_nominal - 1) * 100
-let drift = vecmax(deviation)
+* VDDA 2.8 to 3.6 V at each temperature from -20 to 85 C
+foreach temp_c -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+  option temp=$temp_c
+  foreach supply 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6
+    alter Vdda dc=$supply
+    op
+    let iout_ua = v(out) / 25k * 1e6
+    if iout_ua < $iout_min
+      set iout_min = $&iout_ua
+    end
+    if iout_ua > $iout_max
+      set iout_max = $&iout_ua
+    end
+  end
+end
+
+let low = abs($iout_min / $iout_nominal - 1) * 100
+let high = abs($iout_max / $iout_nominal - 1) * 100
+let drift = low
+if high > low
+  let drift = high
+end
 echo "drift_pct = $&drift"
-let iout_min = vecmin(v(out)) / 25k * 1e6
-let iout_max = vecmax(v(out)) / 25k * 1e6
-echo "iout_min_ua = $&iout_min"
-echo "iout_max_ua = $&iout_max"
+echo "iout_min_ua = $iout_min"
+echo "iout_max_ua = $iout_max"
 .endc
 .end

@@ -229,12 +229,15 @@ Xcc  o1 vss cap_cmim w=45u l=45u  ; about 3 pF, dominant pole near 0.25 MHz loop
 
 * start-up
 * Qdet shares the area-1 diode voltage and pulls det low once the diode
-* carries more than the sense current. While det is high the sense current
-* is an eighth of the branch current, and the injection lifts the first-stage
-* output so that the second stage pulls the gate line down. Once det falls
-* only the 1/200 hold copy is left, which sets the hysteresis. The hold copy
-* and the keeper's leakage keep the false low state and the zero state out
-* of any DC solution.
+* carries more than the sense current and the hold current together. While
+* det is high the sense current is an eighth of the branch current, and the
+* injection lifts the first-stage output so that the second stage pulls the
+* gate line down. Once det falls only the hold current is left, which sets
+* the hysteresis.
+* The hold source has its gate on vss, so it pulls det up whatever the gate
+* line does. A gate-line copy with a leakage keeper left the zero state as a
+* DC solution, since the simulator's gmin across 16 Qdet junctions outweighed
+* the keeper's picoamperes and held det low.
 * Qdet is 16 units like the area-1 diode, so that it sees the same current per unit.
 Xqdet0 det va vss vss npn13G2 selft=0
 Xqdet1 det va vss vss npn13G2 selft=0
@@ -254,8 +257,7 @@ Xqdet14 det va vss vss npn13G2 selft=0
 Xqdet15 det va vss vss npn13G2 selft=0
 Xpsense sense gate vdda vdda sg13_hv_pmos w=1u l=8u ng=1
 Xpsw    det detb sense vdda sg13_hv_pmos w=1u l=1u ng=1
-Xphold  det gate vdda vdda sg13_hv_pmos w=0.5u l=100u ng=1  ; 25 nA once running
-Xpkeep  det vdda vdda vdda sg13_hv_pmos w=160u l=0.5u ng=16  ; off-state leakage, 160 pA cold, sixteen times that of one Qdet unit
+Xphold  det vss vdda vdda sg13_hv_pmos w=0.5u l=100u ng=1  ; 0.3 to 0.6 uA, a fifth to a half of the coldest Qdet current
 Xinvp   detb det vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 Xinvn   detb det vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 Xcdetb  detb vss cap_cmim w=12u l=12u  ; slows the release edge, which otherwise stalls the solver at low supply

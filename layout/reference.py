@@ -32,7 +32,6 @@ DEVICES = [
     ("Xpsw", "pmosHV", {"w": "1u", "l": "1u", "ng": "1"}, ("pair", 10)),
     ("Xinjen", "pmosHV", {"w": "1u", "l": "1u", "ng": "1"}, ("pair", 11)),
     ("Xinvp", "pmosHV", {"w": "0.5u", "l": "2u", "ng": "1"}, ("pair", 12)),
-    ("Xpkeep", "pmosHV", {"w": "160u", "l": "0.5u", "ng": "16"}, ("pair", 13)),
 
     # hold copy and power-down
     ("Xphold", "pmosHV", {"w": "0.5u", "l": "100u", "ng": "1"}, ("hold", 0)),
