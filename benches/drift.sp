@@ -22,6 +22,12 @@ Xarray vdda vbp vbc codeh3 codeh2 codeh1 codeh0 codeh3_b codeh2_b codeh1_b codeh
 * 20 kOhm load and 5 kOhm sense
 Rload out 0 25k
 
+* A start near the running state. From the kit's junction guesses alone Newton fails at
+* most points and the transient fallback either stalls on the HBT array or stops short
+* of the settled state.
+.nodeset v(xref.va)=0.6 v(xref.vb)=0.6 v(xref.vx)=0.55 v(xref.det)=0.01 v(xref.o1)=1.2 v(xref.mir)=1.2
+.nodeset v(gate)={vdd-1.26} v(xref.tail)={vdd-1.35}
+
 .control
 set num_threads=1
 * A fresh operating point at each supply and temperature, not a DC sweep. Continuation
