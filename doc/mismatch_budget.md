@@ -25,6 +25,6 @@ Each group below had its mismatch switched on alone, with the kit's mismatch lib
 | VBP cascode | Xpc | 0.001 |
 | output array | unit sources and cascodes | 0.119 |
 
-The root-sum-square of the shares is 0.79%. With every group on, the 40 seeds gave 0.91%, and the reference current alone 0.83%. The two totals differ by about the uncertainty of a sigma from 40 seeds, which is near 11%.
+The root-sum-square of the shares is 0.79%. With every group on, the 40 seeds gave 0.91%, and the reference current alone 0.83%. The two totals differ by about the uncertainty of a sigma from 40 seeds, which is near 11%. The trip bench, with the reference extracted from its layout, gives 0.94% over its own 40 seeds at code 10, so the margin to the 1% row is small.
 
 The HBT pair and the OTA still lead. A further halving of the spread would need the OTA's offset and the HBT area error together, so the next step is a larger pair and loads, or chopping, rather than more HBT units.
