@@ -257,7 +257,7 @@ Xqdet14 det va vss vss npn13G2 selft=0
 Xqdet15 det va vss vss npn13G2 selft=0
 Xpsense sense gate vdda vdda sg13_hv_pmos w=1u l=8u ng=1
 Xpsw    det detb sense vdda sg13_hv_pmos w=1u l=1u ng=1
-Xphold  det vss vdda vdda sg13_hv_pmos w=0.5u l=100u ng=1  ; 0.3 to 0.6 uA, a fifth to a half of the coldest Qdet current
+Xphold  det vss vdda vdda sg13_hv_pmos w=0.5u l=100u ng=1  ; 0.34 to 0.69 uA, at most 40% of the coldest Qdet current
 Xinvp   detb det vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 Xinvn   detb det vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 Xcdetb  detb vss cap_cmim w=12u l=12u  ; slows the release edge, which otherwise stalls the solver at low supply
