@@ -22,6 +22,7 @@ LINE_HEADROOM = 1.0
 KNEE_DROP = 0.01
 WAKE_BAND = 0.02
 GUARD_OFF_NA = 1.0
+KNEE_START = 14e-6  # the block deck's knee_at, where the load voltage ramp leaves the short
 
 
 def parse_fits(text):
@@ -88,7 +89,7 @@ def knee_fit(load_v, out, current, vdda):
     so the point where the current has fallen KNEE_DROP below the line sits at (1 - sqrt(KNEE_DROP))
     of the saturation headroom.
     """
-    if load_v[0] != 0:
+    if abs(load_v[0]) > 1e-6:
         raise MeasureError("the load sweep does not start at a short")
     headroom = vdda - out
     straight = headroom >= LINE_HEADROOM
@@ -108,6 +109,14 @@ def knee_fit(load_v, out, current, vdda):
     s0, s1 = shortfall[index - 1], shortfall[index]
     knee = h0 + (h1 - h0) * s0 / (s0 - s1)
     return conductance, knee / (1.0 - math.sqrt(KNEE_DROP))
+
+
+def ramp_part(wave, start):
+    """The rows of a transient record from start on, where the load voltage ramp runs."""
+    rows = wave["time"] >= start
+    if np.count_nonzero(rows) < 3:
+        raise MeasureError(f"the record has fewer than three rows after {start} s")
+    return {name: values[rows] for name, values in wave.items()}
 
 
 def parameters(fits, knee_wave, wake_wave, vdd, temp):
@@ -183,7 +192,7 @@ def main(argv):
 
     # block runs and the fit
     fits = parse_fits(spice(folder, "blocks", deck(BLOCKS_DECK, header, netlist, root)))
-    knee_wave = load(os.path.join(folder, "knee.dat"), ["load", "v(out)", "current"], scale="v-sweep")
+    knee_wave = ramp_part(load(os.path.join(folder, "knee.dat"), ["load", "v(out)", "current"]), KNEE_START)
     wake_wave = load(os.path.join(folder, "wake.dat"), ["pd", "current"])
     values = parameters(fits, knee_wave, wake_wave, vdd, temp)
 
