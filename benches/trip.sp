@@ -14,6 +14,11 @@ gopstimbias adaptor trip: code-10 current in compliance, then the load share sea
 * KLU in place of Sparse, since Sparse's factorisation took 60% of a slow-corner run and
 * this transient-only deck has no .noise, the analysis that KLU breaks.
 .option klu
+* The absolute current tolerance is 1e-13 A in place of ngspice's 1e-12 A. With the default,
+* 5 of 160 runs over mismatch (trip bench at typ, slow and fast) stopped with 'timestep too
+* small' at a comparator decision; each of them ran to its end with 1e-13 A, which backward
+* Euler, a relative tolerance of 5e-5 and trtol=3 did not all do (doc/failures.md).
+.option abstol=1e-13
 
 * supplies
 Vdda vdda 0 pwl(0 0 1u {vdd})

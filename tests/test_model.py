@@ -49,6 +49,19 @@ def test_knee_fit_fails_short_of_the_knee():
         model.knee_fit(wave["load"][straight], wave["v(out)"][straight], wave["current"][straight], 3.3)
 
 
+def test_ramp_part_keeps_the_rows_from_the_ramp_on():
+    wave = {"time": np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6]), "load": np.array([0.0, 0.0, 0.0, 0.5, 1.0])}
+    part = model.ramp_part(wave, 2e-6)
+    assert list(part["time"]) == [2e-6, 3e-6, 4e-6]
+    assert list(part["load"]) == [0.0, 0.5, 1.0]
+
+
+def test_ramp_part_needs_rows_after_the_start():
+    wave = {"time": np.array([0.0, 1e-6, 2e-6]), "load": np.array([0.0, 0.0, 0.0])}
+    with pytest.raises(core.MeasureError):
+        model.ramp_part(wave, 1.5e-6)
+
+
 def test_knee_case_is_a_dc_sweep():
     with pytest.raises(core.MeasureError):
         core.load(case("model_knee.dat"), ["current"])
