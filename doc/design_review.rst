@@ -358,13 +358,16 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
        code 0. With the corner offsets, 4 of 40 seeds at slow fell below
        34 uA and 1 of 40 at fast rose above 46 uA.
      - high
-     - Not yet fixed. Each device group's share was measured with mismatch on
-       in that group alone (doc/mismatch_budget.md). A redesign with 16:128
-       HBT units and larger sources reached 0.94% but left the drift and
-       model benches without a DC solution near the running state, so it is
-       kept off the design (doc/failures.md).
+     - Each device group's share was measured with mismatch on in that
+       group alone (doc/mismatch_budget.md). The reference now has 16 and 128
+       HBT units, branch and output sources of 100 um2 at the unit's W/L, a
+       larger OTA, and the bias copies at L = 32 um with the VBP diode as four
+       array units; the layout is redrawn. The drift bench takes an operating
+       point at each point of an 8 by 3 grid, and the model bench's block runs
+       are wake-up transients, since neither found the running state with a
+       DC sweep (doc/failures.md).
      - project rows ``trip_current_mismatch`` (every seed 34 to 46 uA at
-       typ) and ``trip_current_sigma`` (at most 1%, open), read from the trip
+       typ) and ``trip_current_sigma`` (at most 1%), read from the trip
        bench's own 40 seeds; ``make yield`` at slow and fast (doc/yield.md).
    * - 27
      - (16) A stopped clock keeps a phase on. With clk held in the middle of
@@ -372,14 +375,16 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
        electrodes until enable falls.
      - high
      - A guard in the bridge that needs no clock: a VBP copy of about 5 nA
-       charges 5 pF while either raw request is on, and at expiry the bridge
-       goes idle until both requests have fallen. Built and met on its own
-       bench, but kept off the design, since with it 11 of 80 trip runs at
-       typ stopped in the solver (doc/failures.md).
-     - on branch wt-safety only: rows ``guard_time`` (1.82 to 2.01 ms) and
-       ``guard_current`` from a clock-free bench at every corner, a planted
-       fault, and the sequencer bench's stuck request on the model; open
-       (signoff/pending).
+       (one 0.5 by 160 um PMOS) charges 5 pF while either raw request is on,
+       and at expiry the bridge goes idle until both requests have fallen.
+       Its first charge stack of eight fingers in series rang in the solver
+       and stopped 11 of 80 trip runs at typ; one long device ended that
+       (doc/failures.md).
+     - rows ``guard_time`` and ``guard_current`` from a clock-free bench at
+       every corner, the planted fault
+       tests/faults/guard_reset_on_guarded_requests.patch, and the sequencer
+       bench's stuck request on the model, with the guard time from the
+       model bench.
    * - 28
      - (17) flag_out high between bursts. flag_sync resets to 1 and the flag
        latch powers up at random, so a generator following flag_out pumps
@@ -390,10 +395,9 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
        guarded phase state brought back through two down-shifters, and by
        awake. The gate is combinational, so it clears without a clock edge.
        The ready check reads the flag before the gate.
-     - on branch wt-safety only: sequencer bench cases for flag_out in
-       reset, power-down, settling, check, between phases, after the guard
-       with the clock held and in a phase with a short current; open
-       (signoff/pending).
+     - sequencer bench cases for flag_out in reset, power-down, settling,
+       check, between phases, after the guard with the clock held and in a
+       phase with a short current; the reset test; the flow.
    * - 29
      - (18) A generator that stops at the first clear sample leaves the
        current anywhere from 91 to 100% of its value, and a margin beyond
@@ -408,12 +412,12 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
      - (19) Trip seed lost to 'timestep too small' in the reference's area-1
        HBT at fast (seed 8 at 16.5 us). CI runs the seeds at typ only.
      - medium
-     - Not fixed. The stops come at about 3 to 4% of runs at slow and fast,
-       in whichever seed, at edges elsewhere in the macro; pivrel, rshunt,
-       gmin, abstol, chgtol, Sparse and trapezoidal integration each only
-       moved them to other seeds (doc/failures.md).
-     - ``make yield`` lists the runs that gave no figure (doc/yield.md); the
-       item is on the open list.
+     - Most stops came from the guard's series stack and ended with it. The
+       rest came at comparator decisions; the trip and output benches now
+       run with an absolute current tolerance of 1e-13 A, which carried each
+       of them through (doc/failures.md).
+     - ``make yield`` at slow and fast (doc/yield.md lists any run that gave
+       no figure); the trip bench's 80 runs at typ in CI.
    * - 31
      - (20) The quad's power-down limit against one site's budget.
      - low
@@ -423,6 +427,5 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
      - (21) CI cannot afford a clocked 4 ms guard run or a long quad pulse.
      - medium
      - The guard's bench is clock-free with a 2 us step (about 30 s a
-       corner), and the stuck request with the clock runs on the model
-       (branch wt-safety).
+       corner), and the stuck request with the clock runs on the model.
      - the README's CI record.

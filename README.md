@@ -15,7 +15,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
                                              1/11 replica, Rrep |        |
                                              Rsense <-----------+--------+
                                              latch comparator --FLAG-->
-  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag)   vddl_monitor
+  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag, phase_on)   vddl_monitor
                   ^                                              |
                   +------ sequencer (rtl/sequencer.sv) <---------+
                           clk, rst_n, enable, phase requests, code_in  --> ready, flag_out
@@ -23,15 +23,15 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 
 | block | file | function |
 |---|---|---|
-| reference | ip/reference.spice, layout/reference.py | summing reference, two-stage OTA, start-up and power-down, 5 uA out; drawn in KLayout |
+| reference | ip/reference.spice, layout/reference.py | summing reference on 16 and 128 HBT units, two-stage OTA, start-up and power-down, 5 uA out; drawn in KLayout |
 | bias | ip/bias.spice | cascoded mirror making the array's gate voltages VBP and VBC |
 | output_array | ip/output_array.spice | 25 wide-swing cascode units of 2 uA in groups of 10, 1, 2, 4 and 8 |
-| h_bridge | ip/h_bridge.spice | phase switches, electrode grounds and the dump switch |
+| h_bridge | ip/h_bridge.spice | phase switches, electrode grounds, the dump switch and a clock-free phase guard |
 | adaptor | ip/adaptor.spice | Rsense, 1/11 replica into 10 x Rsense, double-tail clocked comparator, flag latch |
-| level_up, level_down | ip/level_up.spice, ip/level_down.spice | VDDL to VDDA shifters, flag back to VDDL |
+| level_up, level_down | ip/level_up.spice, ip/level_down.spice | VDDL to VDDA shifters, flag and phase state back to VDDL |
 | vddl_monitor | ip/vddl_monitor.spice | forces power-down whenever VDDL is missing |
 | gopstimbias | ip/gopstimbias.spice | analog top with estimated wire loads between the blocks |
-| sequencer | rtl/sequencer.sv | wake-up count, flag check, ready, phase timing, comparator clock gate |
+| sequencer | rtl/sequencer.sv | wake-up count, flag check, ready, phase timing, comparator clock gate, flag_out gated by the phase state |
 
 ## Results
 
@@ -84,11 +84,11 @@ The reference's OTA is a two-stage OTA whose compensation capacitor (3 pF cap_cm
 
 The adaptor's comparator is a double-tail dynamic comparator. A PMOS pair of 200 um² a device integrates onto two nodes reset to ground, and these drive NMOS feet under a latch that is precharged to VDDA. A NAND of the latch outputs cuts the pair's tail once it has decided, so neither the pair nor the latch draws static current and the kick on the inputs stays common-mode. The sense and replica inputs keep their matched 50 kOhm and 2 pF.
 
-A clock-independent phase guard in the bridge and a flag_out gated by the bridge's phase state were built and work on their own benches, but the tree that carried both (commit 51fba40, branch wt-safety) lost 11 of the 80 trip runs at typ and the VDDL bench at typ and fast to solver stops in a clean-clone CI run, so they are not in this design yet (doc/failures.md, signoff/pending). The datasheet gives the supply generator's rule and the largest load of each code at 3.6 V from `make closed-loop`, and doc/mismatch_budget.md the share of each device in the current's spread.
+The bridge carries a phase guard that needs no clock: a VBP copy of about 5 nA charges 5 pF while either phase request is on, and once it expires, after about 2 ms, the bridge stays idle until both requests have fallen. flag_out is the synchronised flag gated by the bridge's own phase state (phase_on, through two down-shifters), so it is low outside a phase and falls without a clock edge. The datasheet gives both, the supply generator's rule and the largest load of each code at 3.6 V from `make closed-loop`, and doc/mismatch_budget.md the share of each device in the current's spread.
 
-The reference is drawn (layout/reference.py, doc/reference_layout.png). The area-1 HBT sits in the middle of a 3x3 array of the eight area-8 units inside a ring of dummies, the three resistor strings are interleaved in one row of 53 unit segments with their centroids at its centre, and the OTA pair, the branch sources and the first-stage loads are in common centroid. The block is 140 x 174 um. Every bench of the macro simulates the netlist that Magic extracts from it (capacitance only, 1141 fF of wiring), with the schematic's selft=0 restored on the HBTs. signoff/reference.toml holds its DRC, LVS and one row on the reference alone. Antenna and density rules are not run on it.
+The reference is drawn (layout/reference.py, doc/reference_layout.png). Every npn13G2 instance draws its own emitter-area error whatever its size, so the reference uses 16 area-1 and 128 area-8 units in one 14 by 14 array with shorted dummies in its free places, and the detector's 16 units in a block beside it; the branch and output sources are 100 um2 each, the three resistor strings are interleaved in one row of unit segments, and the OTA pair, the branch sources and the first-stage loads are in common centroid. The block is 273 x 251 um. Every bench of the macro simulates the netlist that Magic extracts from it (capacitance only), with the schematic's selft=0 restored on the HBTs. signoff/reference.toml holds its DRC, LVS and one row on the reference alone. Antenna and density rules are not run on it.
 
-The real-number model (model/gopstimbias_model.sv) takes every parameter from block runs at the corner being judged. The model bench (measure/model.py, deck benches/model_blocks.sp) runs the reference, bias, array and adaptor into the sense resistor at codes 0 and 15, sweeps the load voltage through the compliance knee, sweeps the reference over three temperatures and two supplies and times a wake-up, writes the parameter file, and compares the model in Icarus with the output bench's run of the whole macro at code 10 into 20 kOhm, a point that no fit uses. The sequencer bench (tb/) drives rtl/sequencer.sv around the model with the parameters at typ. doc/datasheet.md gives the model's equations, the sequencer's timing rules and every figure with its run.
+The real-number model (model/gopstimbias_model.sv) takes every parameter from block runs at the corner being judged. The model bench (measure/model.py, deck benches/model_blocks.sp) wakes the reference, bias, array and adaptor up into the sense resistor in transient runs, reads them at codes 15 and 0, ramps the load voltage through the compliance knee, reads the reference at three temperatures and two supplies and times the wake-up, writes the parameter file, and compares the model in Icarus with the output bench's run of the whole macro at code 10 into 20 kOhm, a point that no fit uses. The sequencer bench (tb/) drives rtl/sequencer.sv around the model with the parameters at typ. doc/datasheet.md gives the model's equations, the sequencer's timing rules and every figure with its run.
 
 ## Running it
 

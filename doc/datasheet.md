@@ -15,7 +15,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
                                              1/11 replica, Rrep |        |
                                              Rsense <-----------+--------+
                                              latch comparator --FLAG-->
-  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag)   vddl_monitor
+  level_up x8 (pd, phase_a, phase_b, comp_clk, code[3:0])   level_down (flag, phase_on)   vddl_monitor
                   ^                                              |
                   +------ sequencer (rtl/sequencer.sv) <---------+
                           clk, rst_n, enable, phase requests, code_in  --> ready, flag_out
@@ -35,7 +35,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 | phase_a_req, phase_b_req | input | VDDL | anodic (E1 to E2) and cathodic (E2 to E1) phase requests, synchronous to clk |
 | code_in[3:0] | input | VDDL | amplitude code, sampled on the clock edge that sees enable high |
 | ready | output | VDDL | current settled and checked, phase requests obeyed |
-| flag_out | output | VDDL | delivered current below 91% of the programmed current, through a two-stage synchroniser |
+| flag_out | output | VDDL | delivered current below 91% of the programmed current, through a two-stage synchroniser, asserted only while a phase is on in the bridge |
 
 ## Operating conditions
 
@@ -98,36 +98,47 @@ The controller must leave at least one idle cycle between the two phases of a pu
 
 The clock-gate latch that makes comp_clk borrows time on every cycle, since its enable starts on the edge that opens it, and OpenSTA reports a borrowing latch with a slack of zero. The setup figure counts that latch by the time that it can still borrow before it closes, and every other endpoint by its plain slack.
 
+## Phase guard
+
+A phase lasts as long as its request, so a stopped clock or a stuck request would hold the current in the tissue. The bridge therefore carries a guard of its own that needs no clock. A copy of the array's gate line VBP (one PMOS of the array finger's 0.5 um width and 160 um length, about 5 nA) charges a 5 pF cap_cmim while either phase request is on at the bridge, and a switch empties it whenever both requests are off or the macro is powered down. Once the timer is about 0.15 V below VBP the guard takes the place of pd_b in the request gates, so the bridge goes idle as it does between phases (dump closed, electrodes grounded, phase switches open) and stays idle until both requests have fallen. Because the timer resets on the raw requests and not the guarded ones, an expired phase does not restart. The bridge draws 147, 135 and 160 nA from VDDA while awake at typ, slow and fast, the guard included (scratch runs of the guard bench's deck for 200 us with an ammeter on the bridge's supply, extracted reference), and nothing flows in the guard in power-down, where VBP sits at VDDA. A 1 us interphase gap is enough to empty the timer.
+
+| figure | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|
+| guard time, phase A held, clock stopped | GUARD_MIN | GUARD_TYP | GUARD_MAX | ms | 1 to 4 | guard bench, extracted reference |
+| electrode current once the guard has acted | | GUARD_I | | nA | at most 1 | guard bench (largest of the corners) |
+
+The guard time is at least three times the therapy's 0.5 ms phase, and a normal phase is untouched (the macro bench's phase error, charge balance and flag pulses). The model carries the guard with the time that its bench measures at the corner (guard_time_us), and the sequencer bench runs a stuck request with the clock running for 5 ms and a clock stopped in mid-phase on it.
+
 ## Supply generator
 
-flag_out tells the chip's supply generator that the delivered current is short. It follows the flag through the two-stage synchroniser at every time, in power-down and between phases as well, so a generator should act on it only while a phase is on. The flag is decided at each falling clock edge.
+flag_out tells the chip's supply generator that the delivered current is short. It is the synchronised flag gated by phase_on, the bridge's own phase state brought back through two down-shifters, and by the sequencer's awake state, so flag_out is low in power-down, during the settling count and the flag check, between phases and once the guard has ended a phase, and it falls without a clock edge. The sequencer's ready check reads the flag before that gate. The flag is decided at each falling clock edge.
 
 The flag clears at 91% of the programmed current, so a generator that stops at the first clear sample leaves the current anywhere between 91 and 100%. The generator should therefore follow this rule. It starts from the lowest supply and looks at flag_out once every few clock cycles (a decision, the shifter and the synchroniser take four). It raises VDDA by one step while flag_out is high, takes one more step after the first clear sample, and never goes above 3.6 V. A flag still set at 3.6 V means that the load is out of compliance at that code.
 
-`make closed-loop` runs this generator (100 mV steps from 2.8 V, a sample every 5 cycles) around the model and the sequencer, with the model's parameters at typ, for one long phase A at each load from 10 to 90 kOhm. It also searches the largest load that each code drives at 3.6 V. Inside 10 to 30 kOhm the flag never sets at 2.8 V. Beyond the knee the rule leaves the current at 93 to 99% of its 10 kOhm value while VDDA can still rise, and at the ceiling it falls to the 91% trip, past which the flag stays set (code 10 at 90 kOhm, 90.4%).
+`make closed-loop` runs this generator (100 mV steps from 2.8 V, a sample every 5 cycles) around the model and the sequencer, with the model's parameters at typ, for one long phase A at each load from 10 to 90 kOhm. It also searches the largest load that each code drives at 3.6 V. Inside 10 to 30 kOhm the flag never sets at 2.8 V. Beyond the knee the rule leaves the current at 93.6 to 96.4% of its 10 kOhm value while VDDA can still rise, and at the ceiling it falls to the 91% trip, past which the flag stays set (code 10 at 90 kOhm, 89.0%).
 
 | code | largest load within 3% at 3.6 V (kOhm) | largest load with the flag clear at 3.6 V (kOhm) |
 |---|---|---|
-| 0 | 169.9 | 183.8 |
-| 1 | 154.0 | 166.6 |
-| 2 | 140.7 | 152.3 |
-| 3 | 129.5 | 140.2 |
-| 4 | 119.9 | 129.8 |
-| 5 | 111.6 | 120.9 |
-| 6 | 104.3 | 113.0 |
-| 7 | 97.9 | 106.0 |
-| 8 | 92.2 | 99.9 |
-| 9 | 87.0 | 94.4 |
-| 10 | 82.4 | 89.4 |
-| 11 | 78.3 | 84.9 |
-| 12 | 74.5 | 80.8 |
-| 13 | 71.0 | 77.1 |
-| 14 | 67.9 | 73.7 |
-| 15 | 64.9 | 70.5 |
+| 0 | 166.6 | 180.4 |
+| 1 | 151.0 | 163.5 |
+| 2 | 138.0 | 149.5 |
+| 3 | 127.0 | 137.6 |
+| 4 | 117.6 | 127.4 |
+| 5 | 109.4 | 118.6 |
+| 6 | 102.3 | 110.9 |
+| 7 | 95.9 | 104.1 |
+| 8 | 90.3 | 98.0 |
+| 9 | 85.3 | 92.6 |
+| 10 | 80.8 | 87.7 |
+| 11 | 76.7 | 83.3 |
+| 12 | 73.0 | 79.3 |
+| 13 | 69.6 | 75.6 |
+| 14 | 66.5 | 72.3 |
+| 15 | 63.6 | 69.2 |
 
 ![closed loop on the model](closed_loop.png)
 
-These figures are the model's, at typ. The model's array needs 0.31 V of headroom at typ where the hand estimate (3.6 V - I x 5 kOhm - 0.1 V - 0.5 V) / I allows 0.5 V, so they lie about 15% above that estimate, which gives 70 kOhm at 40 uA and 55 kOhm at 50 uA. A system design should use the hand estimate, which also covers the slow corner.
+These figures are the model's, at typ, from `make closed-loop` with the parameters of model/params/typ.txt (commit 38705ef). The model's array needs 0.32 V of headroom at typ where the hand estimate (3.6 V - I x 5 kOhm - 0.1 V - 0.5 V) / I allows 0.5 V, so they lie about 15% above that estimate, which gives 70 kOhm at 40 uA and 55 kOhm at 50 uA. A system design should use the hand estimate, which also covers the slow corner.
 
 ## Curves
 

@@ -193,3 +193,26 @@ The temperature drift also grew from 0.3% to 2.7%, since R2 went from 23 to 20 s
 ## Phase guard and gated flag raised the solver stops at typ (not merged)
 
 The phase guard in the bridge (a VBP copy of about 5 nA into 5 pF, with an expiry detector that takes the place of pd_b in the request gates) gave guard times of 2.01, 1.82 and 1.90 ms at typ, slow and fast and under 1e-11 nA after the guard on its clock-free bench, and its planted fault (the timer reset on the guarded requests) failed both guard rows. flag_out gated by the bridge's phase state, brought back through two down-shifters, passed the sequencer bench with its new cases, the reset test and the flow (setup slack 299.7 ns, hold slack 0.119 ns). The macro bench at typ was unchanged (phase error 1.369%, 81.15 uW). The clean-clone CI run of the tree that carried both (commit 51fba40, kept as branch wt-safety) then lost 11 of the 80 trip runs at typ to 'timestep too small' in the reference's HBTs, 9 of them between 3.7 and 4.3 us, about 2.5 us after pd falls, and the VDDL bench at typ (9.58 us, node comp_clk) and at fast, where the CI run of 93e24c6 lost none. The guard bench itself needed trtol=1 to pass its expiry. The guard's high-impedance nodes (eight series PMOS at 5 nA, a detector at 40 nA) are the suspects, not yet shown. Both changes stay off the design until the stops are understood, and they are on the open list.
+
+## Guard's series stacks rang in the solver
+
+The stops that came with the phase guard were found by saving every node of a stopped run and replaying it: the deck of trip seed 30 at typ from the CI run of 51fba40 stops at 3.99 us every time. Over its last four steps the internal nodes of the guard's charge stack, chg5 and chg6, jumped by up to 1.2 V from step to step (chg6 3.17, 1.93 and 3.07 V) while every other node moved by millivolts. The same two nodes led in two of the three stopped yield runs replayed the same way. They sit between 0.5 um wide fingers that carry a few nanoamperes and have only femtofarads on them. The charge stack is now one PMOS of 0.5 by 160 um, and the detector's two stacks are one 0.5 by 20 um device each, so the guard has no internal node left. With only that change, the saved decks of the 20 runs that had stopped (11 trip runs at typ and the VDDL bench at typ and fast from that CI run, and 7 runs of the yield record) were run again: 19 ran to their end. The VDDL deck at fast then stopped at 2.93 us in its VDDA ramp; on the design with the 16:128 reference the VDDL bench at fast ran to its end. The guard times on the guard bench are now 2.04, 1.80 and 1.98 ms at typ, slow and fast (schematic, `signoff sim signoff/gopstimbias.toml guard`).
+
+## Model block runs found no operating point with the 16:128 reference
+
+With the 16:128 reference the model bench's block deck found no operating point: gmin and source stepping failed, and ngspice's transient fallback returned every node within a few millivolts of ground at VDDA 3.3 V (gate line 0.45 mV). The drift bench's nodesets brought five of the six reference points to the running state, but the code runs still read about -1 pA. Every block run is now a transient that wakes the blocks up from every supply at zero, as the macro benches do: the code-15 figures are the mean over the last 2 us of the wake-up run, code 0 follows a code change at 14 us, the knee comes from a 30 us ramp of the load voltage, and the reference points from one run at each temperature with VDDA at 2.8 V and then 3.6 V. model_agreement then read 0.0017% at typ and 0.00013% at slow (`signoff sim ... model`, schematic with the reference extracted).
+
+## Reference fits at one temperature
+
+The first transient version of the block deck set the temperature and then called `reset` to apply the new VDDA levels. The reset put the deck's own options back, so the three temperature runs gave the same six currents (4.99969 and 5.00175 uA at typ). The temperature is now set after the reset, and at slow the runs give 4.652, 4.560 and 4.451 uA at 2.8 V for -20, 32.5 and 85 C.
+
+## Solver stops at comparator decisions
+
+With the guard's stacks gone, the trip bench still stopped with 'timestep too small' in 4 of 80 runs over mismatch at slow and fast (seeds 16 at slow and 8, 22 and 28 at fast, on the merged design with the 16:128 reference) and in 1 of 80 at typ (seed 28 at code 10). Every stop came at a comparator decision: at the clock edges of 15.5 and 16.5 us, or, for the typ seed, 75 ns after the edge at 19.5 us, where the saved nodes show both latch outputs falling together from 2.54 to 2.12 V, a nearly balanced decision. The element that ngspice names (an HBT of the reference, or the code2 pin) is far from the latch. Tried on the saved decks of these five runs:
+
+- A 1 TOhm shunt on every node (rshunt=1e12) ran two of them through, but a yield run with it stopped 2 of its first 49 runs elsewhere, one of them at its first time point.
+- A second run inside the deck with other options after a stop ran to the end, but signoff counts a run whose log holds an aborted analysis as failed, which it is.
+- Backward Euler (maxord=1), a relative tolerance of 5e-5 and trtol=3 each left at least one of the five stopped.
+- An absolute current tolerance of 1e-13 A in place of 1e-12 A ran all five to their end.
+
+The trip and output benches now run with abstol=1e-13. Over every seed it did not lower the rate: `make yield` on 38705ef stopped 3 of 40 trip runs at fast (seeds 2, 26 and 32, at 15.5 and 16.5 us) and none at slow, against 3 at fast and 1 at slow with the default tolerance, so the stops moved to other seeds. The stopped seed at typ ran through with it, and the README's CI record says how the 80 trip runs at typ ended. A replayed stop of seed 2 at fast with the clock as a smooth expression of time, without breakpoints but with the same 5 ns edges, stopped 0.7 ns before the decision edge at 19.5 us, and switching the device bypass off changed nothing, so neither the breakpoint logic nor the bypass is the cause. The cause is not found, and the item stays on the open list.
