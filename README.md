@@ -37,44 +37,46 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 
 | row | figure | limit | typ | slow | fast | unit | source | status |
 |---|---|---|---|---|---|---|---|---|
-| output_current | output.iout_ua | min 34, max 46 | 39.45 | 35.93 | 43.66 | uA | extracted reference | met |
-| current_drift | drift.drift_pct | max 5 | 0.2861 | 0.3400 | 0.2546 | % | extracted reference | met |
-| compliance | compliance.droop_pct at vdd=2.8 | max 3 | 0.00104 | 0.00100 | 0.001215 | % | extracted reference | met |
-| wakeup_time | wakeup.settle_us | max 25 | 2.839 | 3.610 | 2.617 | us | extracted reference | met |
-| startup_fast_ramp | startup.fast_ramp_us | max 25 | 2.817 | 3.021 | 2.138 | us | extracted reference | met |
+| output_current | output.iout_ua | min 34, max 46 | 40.02 | 37.22 | 43.11 | uA | extracted reference | met |
+| current_drift | drift.drift_pct | max 5 | 2.693 | 2.697 | 2.785 | % | extracted reference | met |
+| compliance | compliance.droop_pct at vdd=2.8 | max 3 | 0.001075 | 0.001048 | 0.001184 | % | extracted reference | met |
+| wakeup_time | wakeup.settle_us | max 25 | 4.877 | 5.509 | 4.743 | us | extracted reference | met |
+| startup_fast_ramp | startup.fast_ramp_us | max 25 | 4.313 | 4.879 | 4.214 | us | extracted reference | met |
 | startup_slow_ramp | startup.slow_ramp_us | max 25 | 0 | 0 | 0 | us | extracted reference | met |
-| powerdown_current | powerdown.idd_na | max 100 | 3.218 | 0.2782 | 18.01 | nA | extracted reference | met |
-| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.88 | 90.88 | 90.88 | % | extracted reference | met |
-| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.12 to 91.88, sigma 0.377 |  |  | % | extracted reference | met |
-| function_typ | macro.phase_error_pct | max 15 | 1.369 |  |  | % | extracted reference | met |
-| function | macro.phase_error_pct | max 15 | 1.369 | 10.18 | 9.138 | % | extracted reference | met |
-| active_power | macro.active_uw | max 230 | 80.66 |  |  | uW | extracted reference | met |
-| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003307 | 0.0007546 | 0.0001386 | % | extracted reference | met (stretch) |
-| reference_loop_stability | loop.phase_margin_deg | min 45 | 76.13 | 76.03 | 76.22 | deg | extracted reference | met |
-| model_agreement | model.error_pct | max 2 | 0.00241 | 0.000164 | 0.00863 | % | model against extracted reference | met |
+| powerdown_current | powerdown.idd_na | max 100 | 4.724 | 1.547 | 19.92 | nA | extracted reference | met |
+| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.87 | 90.88 | 90.88 | % | extracted reference | met |
+| adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.12 to 92.12, sigma 0.437 |  |  | % | extracted reference | met |
+| function_typ | macro.phase_error_pct | max 15 | 0.04078 |  |  | % | extracted reference | met |
+| function | macro.phase_error_pct | max 15 | 0.04078 | 6.946 | 7.766 | % | extracted reference | met |
+| active_power | macro.active_uw | max 230 | 135.7 |  |  | uW | extracted reference | met |
+| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003333 | 0.0008618 | 0.0001272 | % | extracted reference | met (stretch) |
+| reference_loop_stability | loop.phase_margin_deg | min 45 | 57.75 | 57.52 | 57.75 | deg | extracted reference | met |
+| model_agreement | model.error_pct | max 2 | 0.001679 | 0.0001263 | 0.008662 | % | model against extracted reference | met |
 | sequencer_bench | sequencer.failures | max 0 | 0 |  |  |  | logic (Icarus, around the model) | met |
 | sequencer_reset | sequencer.unknown_outputs | max 0 | 0 |  |  |  | logic (Icarus) | met |
 | sequencer_routing | flow.route_violations | max 0 | 0 |  |  |  | logic (OpenROAD, slow and fast) | met |
-| sequencer_setup_slack | flow.setup_slack_ns | min 0 | 299.693 |  |  | ns | logic (OpenROAD, slow and fast) | met |
-| sequencer_hold_slack | flow.hold_slack_ns | min 0 | 0.115 |  |  | ns | logic (OpenROAD, slow and fast) | met |
+| sequencer_setup_slack | flow.setup_slack_ns | min 0 | 299.7 |  |  | ns | logic (OpenROAD, slow and fast) | met |
+| sequencer_hold_slack | flow.hold_slack_ns | min 0 | 0.119 |  |  | ns | logic (OpenROAD, slow and fast) | met |
 | flag_pulses | macro.flag_pulses | max 0 | 0 | 0 | 0 |  | extracted reference | met |
-| vddl_absent | vddl.absent_na | max 1 | 3.119e-08 | 4.018e-07 | 9.145e-08 | nA | extracted reference | met |
-| vddl_late | vddl.late_na | max 1 | 0.002035 | 0.003798 | 0.001374 | nA | extracted reference | met |
-| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07533 | 0 | us | extracted reference | met |
-| vddl_loss_current | vddl.loss_na | max 1 | 1.355e-10 | 8.191e-11 | 4.377e-11 | nA | extracted reference | met |
-| supply_step_departure | supply_step.departure_pct | max 10 | 1.758 | 1.928 | 1.620 | % | extracted reference | met |
-| supply_step_recovery | supply_step.recovery_us | max 5 | 1.803 | 1.884 | 1.063 | us | extracted reference | met |
-| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.0281 | 0.0482 | 0.0068 | % | extracted reference | met |
-| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.38 to 92.37, sigma 0.642 |  |  | % | extracted reference | met |
-| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.642 |  |  | % | extracted reference | met |
+| vddl_absent | vddl.absent_na | max 1 | 8.237e-08 | 3.131e-06 | 3.629e-07 | nA | extracted reference | met |
+| vddl_late | vddl.late_na | max 1 | 0.005814 | 0.00721 | 0.005055 | nA | extracted reference | met |
+| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07554 | 0 | us | extracted reference | met |
+| vddl_loss_current | vddl.loss_na | max 1 | 1.378e-10 | 8.159e-11 | 4.43e-11 | nA | extracted reference | met |
+| guard_time | guard.guard_time_ms | min 1, max 4 | 2.037 | 1.797 | 1.98 | ms | extracted reference | met |
+| guard_current | guard.guard_current_na | max 1 | 8.672e-12 | 1.712e-13 | 5.336e-12 | nA | extracted reference | met |
+| supply_step_departure | supply_step.departure_pct | max 10 | 3.308 | 3.651 | 2.913 | % | extracted reference | met |
+| supply_step_recovery | supply_step.recovery_us | max 5 | 1.917 | 1.876 | 1.992 | us | extracted reference | met |
+| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.03239 | 0.04788 | 0.03492 | % | extracted reference | met |
+| trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.63 to 92.87, sigma 0.687 |  |  | % | extracted reference | met |
+| trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.687 |  |  | % | extracted reference | met |
 | stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
 | stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
 | stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | extracted reference | missed (stretch) |
-| trip_current_mismatch | trip.iref_ua | min 34, max 46 | 40 seeds: 36.93 to 41.54 |  |  | uA | extracted reference | met |
-| trip_current_sigma | trip.iref_ua | max 1, sigma/mean | 40 seeds: 2.90 |  |  | % | extracted reference | open |
-| reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 4.928 | 4.489 | 5.450 | uA | extracted reference alone | met |
+| trip_current_mismatch | trip.iref_ua | min 34, max 46 | 40 seeds: 39.16 to 40.6 |  |  | uA | extracted reference | met |
+| trip_current_sigma | trip.iref_ua | max 1, sigma/mean | 40 seeds: 0.943 |  |  | % | extracted reference | met |
+| reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 5.002 | 4.653 | 5.386 | uA | extracted reference alone | met |
 
-Every figure comes from the CI run of commit 5db8bfd on a clean clone (.ci/run, which ran pytest, 64 tests passed, and then `signoff run` on both configurations). Its circuits, benches and logic are those of 93e24c6, and the figures compared between the two runs (phase errors, charge balance, the stress figures and the range of the trip current) are the same. `signoff run signoff/gopstimbias.toml` ended SIGNOFF OPEN: 30 of 31 rows met, the one failure the open row trip_current_sigma (2.90% against 1%), and its three planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, the open row trip_current_sigma, the solver stops under mismatch at slow and fast, and the phase guard and the gated flag, which are built but not in the design. doc/datasheet.md carries the same figures with their minimum, typical and maximum.
+Every figure comes from the CI run of commit ed51dc4 on a clean clone (.ci/run, which ran pytest, 72 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS: all 33 rows met, including the spread rows (every code-10 seed between 39.16 and 40.60 uA, sigma/mean 0.94%) and the guard rows, and its four planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, the guard's timer reset on the guarded requests by guard_current, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff noted that some of the drift bench's operating points converged only through ngspice's transient fallback (14, 15 and 6 of the 25 at typ, slow and fast, counted in the run logs); every one of them lies inside the 2.8% band, and the slow corner's figure equals that of a 22 by 9 grid run earlier. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, and the solver stops that 3 of the 80 trip runs over mismatch at slow and fast still meet (doc/yield.md). doc/datasheet.md carries the same figures with their minimum, typical and maximum.
 
 The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
@@ -101,7 +103,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit e3bdd02 on a clean clone took 10 min 48 s of wall time on 8 cores and 71.6 minutes of CPU time (4,264 s user and 34 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes. It ended as the run of 5db8bfd did (64 tests passed, SIGNOFF OPEN with trip_current_sigma at 2.90% the only failure, SIGNOFF PASS for the reference), which took 10 min 45 s and 72.1 minutes of CPU. On a 2-core machine it would take about 40 minutes. The same run on 93e24c6 took 12 min 21 s and 83.7 minutes of CPU, so one run of this machine varies by about a sixth with the machine's speed. Before the trip, macro and VDDL benches were made cheaper (doc/failures.md), the same benches took 97.9 minutes of CPU on commit 177f29c and 127.6 minutes on d989e78, which is over the budget, with the same figures to every digit. On a 2-core machine the run of 93e24c6 would take about 45 minutes, its CPU time shared over two cores.
+The CI run of commit ed51dc4 on a clean clone took 19 min 13 s of wall time on 8 cores and 120.0 minutes of CPU time (7,156 s user and 43 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes: inside both, with no margin on the CPU time. The 16:128 reference made every bench dearer: summed from the run folders' file times, the trip bench took 57 minutes for its 83 runs (38 on e3bdd02), the macro bench 23 (16), the model bench 7 (2) and the drift bench 5 (2), and the planted faults about 10. One run of this machine varies by about a sixth with its speed (83.7 and 72.1 minutes for the same benches on 93e24c6 and 5db8bfd), so a slow day would pass 120 minutes. On a 2-core machine the run would take about an hour, its CPU time shared over two cores. Removing the layout's 52 shorted dummy HBTs from the simulated netlist would save about 7% of a trip run (36.0 against 33.4 s of CPU, typ seed 1); a bench change of that kind moves the solver's stops among the seeds, which is why it was not made in this run.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 
@@ -124,7 +126,7 @@ make startup-seeds   # the start-up over 40 seeds at every corner with the branc
 make yield           # the output and trip benches over 40 seeds at slow and fast, summarised into doc/yield.md
 ```
 
-`make macro` on a fresh clone of commit 93e24c6 took 5 min 30 s of wall time and 332 s of CPU at typ and printed the same figures as CI (phase error 1.37%, 80.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png is that run's build/macro_pulse.png. `make therapy` on the same clone took about 4 s and printed 19.727 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png, the same picture as the run of 177f29c.
+`make macro` on a fresh clone of commit ed51dc4 took 7 min 30 s of wall time and 451 s of CPU at typ and printed the same figures as CI (phase error 0.041%, 135.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png is that run's build/macro_pulse.png; its flag trace is the macro's raw flag pin, which the sequencer gates into flag_out. `make therapy` on ed51dc4 took about 3 s and printed 20.0085 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png.
 
 `make layout` draws build/gds/reference.gds and writes the simulated netlist build/pex/reference.spice, and `make layout-png` redraws doc/reference_layout.png.
 

@@ -50,37 +50,37 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 93e24c6 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The CI run of commit 5db8bfd, with the same circuits and benches, gave the same figures where they were compared, and the two rows on the current's spread. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere.
+Every figure below comes from the CI run of commit ed51dc4 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere. Rows marked f6091ea come from `make curves` on the earlier design, with one area-1 HBT against eight area-8 units, and were not drawn again for the present reference.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| output current | code 10, phase A, 20 kOhm | 35.93 | 39.45 | 43.66 | uA | 34 to 46 | output bench, extracted reference |
-| current at code 0 | 20 kOhm | 17.96 | 19.73 | 21.83 | uA | | make curves (f6091ea), extracted reference |
-| current at code 15 | 20 kOhm | 44.91 | 49.32 | 54.57 | uA | | make curves (f6091ea), extracted reference |
-| drift | -20 to 85 C, 2.8 to 3.6 V, against 27 C and 3.3 V | 0.255 | 0.286 | 0.340 | % | at most 5 | drift bench, extracted reference |
-| compliance | code 10, 2.8 V, 30 against 10 kOhm | 0.00100 | 0.00104 | 0.00122 | % | at most 3 | compliance bench, extracted reference |
-| compliance knee | code 10, 2.8 V, 1% below the 10 kOhm current | 2.249 | 2.293 | 2.335 | V load | | make curves (f6091ea), extracted reference |
-| wake-up | pd release to within 2% of final | 2.62 | 2.84 | 3.61 | us | at most 25 | wakeup bench, extracted reference |
-| start-up, 1 us VDDA ramp | from VDDA at 2.8 V | 2.14 | 2.82 | 3.02 | us | at most 25 | startup bench, extracted reference |
+| output current | code 10, phase A, 20 kOhm | 37.22 | 40.02 | 43.11 | uA | 34 to 46 | output bench, extracted reference |
+| current at code 0 | 20 kOhm | 17.96 | 19.73 | 21.83 | uA | | make curves (f6091ea, earlier design), extracted reference |
+| current at code 15 | 20 kOhm | 44.91 | 49.32 | 54.57 | uA | | make curves (f6091ea, earlier design), extracted reference |
+| drift | -20 to 85 C and 2.8 to 3.6 V (8 by 3 grid), against 27 C and 3.3 V | 2.693 | 2.693 | 2.785 | % | at most 5 | drift bench, extracted reference |
+| compliance | code 10, 2.8 V, 30 against 10 kOhm | 0.00105 | 0.00108 | 0.00118 | % | at most 3 | compliance bench, extracted reference |
+| compliance knee | code 10, 2.8 V, 1% below the 10 kOhm current | 2.249 | 2.293 | 2.335 | V load | | make curves (f6091ea, earlier design), extracted reference |
+| wake-up | pd release to within 2% of final | 4.74 | 4.88 | 5.51 | us | at most 25 | wakeup bench, extracted reference |
+| start-up, 1 us VDDA ramp | from VDDA at 2.8 V | 4.21 | 4.31 | 4.88 | us | at most 25 | startup bench, extracted reference |
 | start-up, 1 ms VDDA ramp | from VDDA at 2.8 V | 0 | 0 | 0 | us | at most 25 | startup bench, extracted reference |
-| adaptor trip | code 10, share of the delivered current, mismatch off | 90.875 | 90.877 | 90.879 | % | 85 to 97 | trip bench, extracted reference |
-| adaptor trip, 40 seeds | code 10, typ, sigma 0.38% | 90.12 | | 91.88 | % | 85 to 97 | trip bench, extracted reference |
-| adaptor trip, 40 seeds | code 0, typ, sigma 0.64% | 89.38 | | 92.37 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
-| current before the trip search, 40 seeds | code 10, typ, sigma/mean 2.90% | 36.93 | | 41.54 | uA | 34 to 46, sigma/mean at most 1% (open) | trip bench (5db8bfd), extracted reference |
-| trip against the inputs' DC crossing | code 10, mismatch off | 0.0068 | 0.028 | 0.048 | % | at most 1 | trip bench, extracted reference |
-| phase current error | one 50 us biphasic pulse, against 40 uA | 1.37 | 1.37 | 10.18 | % | at most 15 | macro bench with the sequencer, extracted reference |
-| charge balance | anodic against cathodic phase | 0.00014 | 0.00033 | 0.00075 | % | at most 1 (stretch) | macro bench, extracted reference |
+| adaptor trip | code 10, share of the delivered current, mismatch off | 90.875 | 90.875 | 90.879 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 10, typ, sigma 0.44% | 90.12 | | 92.12 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 0, typ, sigma 0.69% | 89.63 | | 92.87 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
+| current before the trip search, 40 seeds | code 10, typ, sigma/mean 0.94% | 39.16 | | 40.60 | uA | 34 to 46, sigma/mean at most 1% | trip bench, extracted reference |
+| trip against the inputs' DC crossing | code 10, mismatch off | 0.032 | 0.032 | 0.048 | % | at most 1 | trip bench, extracted reference |
+| phase current error | one 50 us biphasic pulse, against 40 uA | 0.041 | 0.041 | 7.77 | % | at most 15 | macro bench with the sequencer, extracted reference |
+| charge balance | anodic against cathodic phase | 0.00013 | 0.00033 | 0.00086 | % | at most 1 (stretch) | macro bench, extracted reference |
 | flag pulses in a phase | | 0 | 0 | 0 | | 0 | macro bench, extracted reference |
-| active power | typ, less the delivered current | | 80.7 | | uW | at most 230 | macro bench, extracted reference |
-| power-down current | VDDA supply | 0.28 | 3.22 | 18.0 | nA | at most 100 at fast | powerdown bench, extracted reference |
-| reference loop phase margin | | 76.0 | 76.1 | 76.2 | deg | at least 45 | loop bench, extracted reference |
-| reference current | reference alone | 4.49 | 4.93 | 5.45 | uA | 4.25 to 5.75 | signoff/reference.toml, extracted |
-| supply step, departure | 300 mV in 1 us, down and up, code 10, phase A | 1.62 | 1.76 | 1.93 | % | at most 10 | supply_step bench, extracted reference |
-| supply step, recovery to 1% | same | 1.06 | 1.80 | 1.88 | us | at most 5 | supply_step bench, extracted reference |
-| electrode current, VDDL absent | VDDA ramp | | 4.0e-7 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
-| electrode current, VDDL 100 us late | VDDA ramp | | 0.0038 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
-| VDDL lost in phase A, to under 1 nA | | | 0.075 | | us | at most 5 | vddl bench, extracted reference (largest of the corners) |
-| model against transistors | code 10, 20 kOhm | 0.00016 | 0.0024 | 0.0086 | % | at most 2 | model bench, model and extracted reference |
+| active power | typ, less the delivered current | | 135.7 | | uW | at most 230 | macro bench, extracted reference |
+| power-down current | VDDA supply | 1.55 | 4.72 | 19.9 | nA | at most 100 at fast | powerdown bench, extracted reference |
+| reference loop phase margin | | 57.5 | 57.8 | 57.8 | deg | at least 45 | loop bench, extracted reference |
+| reference current | reference alone | 4.65 | 5.00 | 5.39 | uA | 4.25 to 5.75 | signoff/reference.toml, extracted |
+| supply step, departure | 300 mV in 1 us, down and up, code 10, phase A | 2.91 | 3.31 | 3.65 | % | at most 10 | supply_step bench, extracted reference |
+| supply step, recovery to 1% | same | 1.88 | 1.92 | 1.99 | us | at most 5 | supply_step bench, extracted reference |
+| electrode current, VDDL absent | VDDA ramp | | 3.1e-6 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
+| electrode current, VDDL 100 us late | VDDA ramp | | 0.0072 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
+| VDDL lost in phase A, to under 1 nA | | | 0.076 | | us | at most 5 | vddl bench, extracted reference (largest of the corners) |
+| model against transistors | code 10, 20 kOhm | 0.00013 | 0.0017 | 0.0087 | % | at most 2 | model bench, model and extracted reference |
 
 ## Sequencer timing
 
@@ -104,8 +104,8 @@ A phase lasts as long as its request, so a stopped clock or a stuck request woul
 
 | figure | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| guard time, phase A held, clock stopped | GUARD_MIN | GUARD_TYP | GUARD_MAX | ms | 1 to 4 | guard bench, extracted reference |
-| electrode current once the guard has acted | | GUARD_I | | nA | at most 1 | guard bench (largest of the corners) |
+| guard time, phase A held, clock stopped | 1.797 | 2.037 | 2.037 | ms | 1 to 4 | guard bench, extracted reference |
+| electrode current once the guard has acted | | 8.7e-12 | | nA | at most 1 | guard bench (largest of the corners) |
 
 The guard time is at least three times the therapy's 0.5 ms phase, and a normal phase is untouched (the macro bench's phase error, charge balance and flag pulses). The model carries the guard with the time that its bench measures at the corner (guard_time_us), and the sequencer bench runs a stuck request with the clock running for 5 ms and a clock stopped in mid-phase on it.
 
@@ -142,7 +142,7 @@ These figures are the model's, at typ, from `make closed-loop` with the paramete
 
 ## Curves
 
-The curves were drawn by `make curves` (datasheet/draw.py) at the three corners with the reference extracted, on commit f6091ea and again on c2a4087, whose circuits and benches are those of the CI run. Every curve but the trip's came out the same both times, and the trip plot is from c2a4087. The therapy train is the model, drawn by `make therapy` on the fresh clone of 93e24c6, and the layout picture comes from `make layout-png`.
+The curves were drawn by `make curves` (datasheet/draw.py) at the three corners with the reference extracted, on commit f6091ea and again on c2a4087, with the earlier reference of one area-1 HBT against eight area-8 units, and were not drawn again for the present 16:128 reference: the drift sweep's deck continues a DC sweep across temperature, which gave wrong states with the present reference in the drift bench (doc/failures.md). They show the shapes of the curves; the figures of the present design are those of the table above. The therapy train is the model, drawn by `make therapy` on ed51dc4, and the layout picture of the present reference comes from `make layout-png`.
 
 | | |
 |---|---|
@@ -151,11 +151,11 @@ The curves were drawn by `make curves` (datasheet/draw.py) at the three corners 
 | ![adaptor trip search](trip.png) | ![supply step](supply_step.png) |
 | ![therapy train on the model](therapy_train.png) | ![reference layout](reference_layout.png) |
 
-Current against code rises in equal steps of 1.80, 1.97 and 2.18 uA at slow, typ and fast, and departs from 20 + 2·code by up to 10.2% at slow, the untrimmed spread of the rppd sheet resistance. Against temperature the current bows by at most 0.3%, and against VDDA it moves by 0.05%. The compliance knee lies at 52 to 66 kOhm at 2.8 V, well beyond the 30 kOhm load. At wake-up the dumped current overshoots to 106, 116 and 123% of its final value at slow, typ and fast before it settles, which happens before any phase can start. The trip plot shows the bench's search by halving at typ, the supply-step plot the load current through the 300 mV steps, and the therapy plot the 200 pulses of `make therapy` with the first one enlarged.
+On the earlier design, current against code rose in equal steps of 1.80, 1.97 and 2.18 uA at slow, typ and fast, and departed from 20 + 2·code by up to 10.2% at slow, the untrimmed spread of the rppd sheet resistance. Against temperature the current bowed by at most 0.3%, and against VDDA it moved by 0.05%; the present reference drifts by up to 2.8% (drift bench). The compliance knee lay at 52 to 66 kOhm at 2.8 V, well beyond the 30 kOhm load, and at wake-up the dumped current overshot to 106, 116 and 123% of its final value at slow, typ and fast before it settled, before any phase can start. The trip plot shows the bench's search by halving at typ, the supply-step plot the load current through the 300 mV steps, and the therapy plot the 200 pulses of `make therapy` with the first one enlarged.
 
 ## Therapy train
 
-`make therapy` runs the model, with the sequencer driving it, through 200 biphasic pulses of 500 us phases at a 2.5 ms period (0.5 s), code 10 into 20 kOhm at 3.3 V and 27 C, with the model's parameters from the model bench at typ (model/params/typ.txt, written by `make model-params`). On a fresh clone of commit 93e24c6 it gave 19.727 nC in every phase, a largest charge mismatch below 1e-11%, no flag events and a run of 1.7 s of wall time. The model's stepwise current makes the two charges equal by construction, so the train checks the sequencing (phase lengths, the interphase gap, no overlap), and the charge balance of the circuit is the macro bench's row above.
+`make therapy` runs the model, with the sequencer driving it, through 200 biphasic pulses of 500 us phases at a 2.5 ms period (0.5 s), code 10 into 20 kOhm at 3.3 V and 27 C, with the model's parameters from the model bench at typ (model/params/typ.txt, written by `make model-params`). On commit ed51dc4 it gave 20.0085 nC in every phase, a largest charge mismatch below 1e-11%, no flag events and a run of 1.7 s of wall time. The model's stepwise current makes the two charges equal by construction, so the train checks the sequencing (phase lengths, the interphase gap, no overlap), and the charge balance of the circuit is the macro bench's row above.
 
 ## Real-number model
 
@@ -168,8 +168,9 @@ The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at 
 ## Not verified
 
 - Noise. ngspice has no periodic noise analysis, its devices are silent in transient, and no .noise estimate of the clocked comparator was made.
-- Mismatch at the slow and fast corners in CI. CI runs the 40 seeds at typ only. `make yield` ran the output and trip benches over 40 seeds at slow and fast outside CI (doc/yield.md): the current spreads about 2.9% there, 4 seeds at slow fall below 34 uA and 2 at fast rise above 46 uA, and about 4% of the runs stop in the solver.
-- A stopped clock or a stuck phase request. The bridge holds a phase as long as its request, since the phase guard is not in this design yet.
+- Mismatch at the slow and fast corners in CI. CI runs the 40 seeds at typ only. `make yield` ran the output and trip benches over 40 seeds at slow and fast outside CI (doc/yield.md): every seed that completed lies inside 34 to 46 uA and 85 to 97%, with a current spread of 0.90% at slow and 1.02% at fast, and 3 of the 40 trip runs at fast stopped in the solver.
+- The datasheet's curves for the present reference (see Curves).
+- The model's compliance knee and output conductance against a DC sweep. They come from a 30 us ramp of the load voltage, whose charging current biases them: a 10 us ramp gave 3.8e-5/V and 0.365 V against 2.3e-5/V and 0.325 V at typ, and the compliance bench's droop implies about 1.3e-5/V.
 - The trip bench at the crossings of process, passives, supply and temperature (doc/crossings.md ran every other short bench there, with the first comparator).
 - A supply step from the flagged state, with the array out of compliance.
 - An enable pulse shorter than one clock period, and a direct A-to-B handover on the transistors.

@@ -188,11 +188,11 @@ To bring the code-10 current's spread from 2.87% to 1% sigma, a first redesign (
 - The drift bench's DC sweep gave states that no operating point at the same supply and temperature gives (67.9 uA at slow, -20 C and 2.8 V against 37.2 uA, and 104 uA at fast with a DC sweep of VDDA restarted at each temperature). A cold operating point with nodesets near the running state at each of the 22 by 9 points gave 2.70 to 2.79% at the three corners, but each point costs about 4.5 s of CPU with 144 HBTs, so the bench took 15 minutes a corner. An 8 by 3 grid gave the same largest drift at fast (2.7855%) and 2.6932% against 2.6967% at slow in 2 minutes a corner.
 - The model bench's operating points at codes 15 and 0 and at the reference's six temperature and supply points landed in the zero state, even with the same nodesets, so model_agreement gave no figure.
 
-The temperature drift also grew from 0.3% to 2.7%, since R2 went from 23 to 20 segments. The redesign stays on its branch, the present design keeps the 2.87% spread, and the row trip_current_sigma is on the open list.
+The temperature drift also grew from 0.3% to 2.7%, since R2 went from 23 to 20 segments. The redesign stays on its branch, the present design keeps the 2.87% spread, and the row trip_current_sigma is on the open list. Later: the redesign is merged. The drift bench keeps the operating point at each point on an 8 by 3 grid, and the model bench's block runs became wake-up transients (below); the trip bench's 40 seeds at typ then gave 0.94% in CI (ed51dc4).
 
 ## Phase guard and gated flag raised the solver stops at typ (not merged)
 
-The phase guard in the bridge (a VBP copy of about 5 nA into 5 pF, with an expiry detector that takes the place of pd_b in the request gates) gave guard times of 2.01, 1.82 and 1.90 ms at typ, slow and fast and under 1e-11 nA after the guard on its clock-free bench, and its planted fault (the timer reset on the guarded requests) failed both guard rows. flag_out gated by the bridge's phase state, brought back through two down-shifters, passed the sequencer bench with its new cases, the reset test and the flow (setup slack 299.7 ns, hold slack 0.119 ns). The macro bench at typ was unchanged (phase error 1.369%, 81.15 uW). The clean-clone CI run of the tree that carried both (commit 51fba40, kept as branch wt-safety) then lost 11 of the 80 trip runs at typ to 'timestep too small' in the reference's HBTs, 9 of them between 3.7 and 4.3 us, about 2.5 us after pd falls, and the VDDL bench at typ (9.58 us, node comp_clk) and at fast, where the CI run of 93e24c6 lost none. The guard bench itself needed trtol=1 to pass its expiry. The guard's high-impedance nodes (eight series PMOS at 5 nA, a detector at 40 nA) are the suspects, not yet shown. Both changes stay off the design until the stops are understood, and they are on the open list.
+The phase guard in the bridge (a VBP copy of about 5 nA into 5 pF, with an expiry detector that takes the place of pd_b in the request gates) gave guard times of 2.01, 1.82 and 1.90 ms at typ, slow and fast and under 1e-11 nA after the guard on its clock-free bench, and its planted fault (the timer reset on the guarded requests) failed both guard rows. flag_out gated by the bridge's phase state, brought back through two down-shifters, passed the sequencer bench with its new cases, the reset test and the flow (setup slack 299.7 ns, hold slack 0.119 ns). The macro bench at typ was unchanged (phase error 1.369%, 81.15 uW). The clean-clone CI run of the tree that carried both (commit 51fba40, kept as branch wt-safety) then lost 11 of the 80 trip runs at typ to 'timestep too small' in the reference's HBTs, 9 of them between 3.7 and 4.3 us, about 2.5 us after pd falls, and the VDDL bench at typ (9.58 us, node comp_clk) and at fast, where the CI run of 93e24c6 lost none. The guard bench itself needed trtol=1 to pass its expiry. The guard's high-impedance nodes (eight series PMOS at 5 nA, a detector at 40 nA) are the suspects, not yet shown. Both changes stay off the design until the stops are understood, and they are on the open list. Later: the series stacks were the cause (below), and both changes are in the design.
 
 ## Guard's series stacks rang in the solver
 
