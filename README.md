@@ -86,7 +86,7 @@ The reference's OTA is a two-stage OTA whose compensation capacitor (3 pF cap_cm
 
 The adaptor's comparator is a double-tail dynamic comparator. A PMOS pair of 200 um² a device integrates onto two nodes reset to ground, and these drive NMOS feet under a latch that is precharged to VDDA. A NAND of the latch outputs cuts the pair's tail once it has decided, so neither the pair nor the latch draws static current and the kick on the inputs stays common-mode. The sense and replica inputs keep their matched 50 kOhm and 2 pF.
 
-The 16:128 reference, with its larger OTA tail and bias copies, raised the active power at typ from 80.7 to 135.7 uW (macro bench, within the 230 uW limit), its wake-up from 2.8 to 4.9 us at typ and 5.5 us at slow, and its drift from 0.3 to 2.8%, and lowered the loop's phase margin from 76 to 57.5 degrees; every one of these stays inside its row.
+The redesign for the spread (the 16:128 reference, its larger OTA and sources, the longer bias copies and the four-unit VBP diode) raised the active power at typ from 80.7 to 135.7 uW (macro bench, within the 230 uW limit), its wake-up from 2.8 to 4.9 us at typ and 5.5 us at slow, and its drift from 0.3 to 2.8%, and lowered the loop's phase margin from 76 to 57.5 degrees; every one of these stays inside its row.
 
 The bridge carries a phase guard that needs no clock: a VBP copy of about 5 nA charges 5 pF while either phase request is on, and once it expires, after about 2 ms, the bridge stays idle until both requests have fallen. flag_out is the synchronised flag gated by the bridge's own phase state (phase_on, through two down-shifters), so it is low outside a phase and falls without a clock edge. The datasheet gives both, the supply generator's rule and the largest load of each code at 3.6 V from `make closed-loop`, and doc/mismatch_budget.md the share of each device in the current's spread.
 
