@@ -94,13 +94,33 @@ def draw_code(root, out):
 
 # current against temperature and supply
 
+def points(path, key, scale):
+    """The 'key X Y' lines that a sweep of operating points prints, as a scale and iout_ua."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for line in open(path):
+        words = line.split()
+        if words and words[0] == key:
+            if len(words) != 3:
+                raise MeasureError(f"{path}: unreadable line '{line.strip()}'")
+            try:
+                rows.append((float(words[1]), float(words[2])))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable line '{line.strip()}'") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than three {key} lines")
+    rows.sort()
+    return {scale: np.array([r[0] for r in rows]), "iout_ua": np.array([r[1] for r in rows])}
+
+
 def draw_drift(root, out):
     figure, (left, right) = new_figure(1, 2, sharey=True)
     notes = []
     for corner in CORNERS:
         folder = run_folder(root, "drift_sweep", corner)
-        temp = load(os.path.join(folder, "temp_sweep.dat"), ["iout_ua"], scale="temp-sweep")
-        supply = load(os.path.join(folder, "supply_sweep.dat"), ["iout_ua"], scale="v-sweep")
+        temp = points(os.path.join(folder, "run.log"), "temp_point", "temp-sweep")
+        supply = points(os.path.join(folder, "run.log"), "supply_point", "v-sweep")
         nominal = float(np.interp(3.3, supply["v-sweep"], supply["iout_ua"]))
         temp_pct = (temp["iout_ua"] / nominal - 1) * 100
         supply_pct = (supply["iout_ua"] / nominal - 1) * 100
@@ -120,7 +140,7 @@ def draw_drift(root, out):
     for axes in (left, right):
         axes.grid(True, alpha=0.3)
     left.legend(fontsize=7, title="code 10 at 27 C, 3.3 V", title_fontsize=7)
-    caption(figure, "Code-10 current against temperature and supply (reference, bias, array into 25 kOhm, DC)",
+    caption(figure, "Code-10 current against temperature and supply (reference, bias, array, 25 kOhm, operating points)",
             CORNERS)
     save(figure, os.path.join(out, "current_drift.png"))
     return notes

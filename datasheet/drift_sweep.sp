@@ -22,31 +22,34 @@ Xarray vdda vbp vbc codeh3 codeh2 codeh1 codeh0 codeh3_b codeh2_b codeh1_b codeh
 * 20 kOhm load and 5 kOhm sense
 Rload out 0 25k
 
+* A start near the running state, as in the drift bench.
+.nodeset v(xref.va)=0.6 v(xref.vb)=0.6 v(xref.vx)=0.55 v(xref.det)=0.01 v(xref.o1)=1.2 v(xref.mir)=1.2
+.nodeset v(gate)={vdd-1.26} v(xref.tail)={vdd-1.35}
+
 .control
 set num_threads=1
-* The drift bench's shunt, so that each sweep point converges from the last and the
-* reference cannot land on its zero state.
+* A fresh operating point at each point, as in the drift bench: a DC sweep continued from
+* the last point carried the 16:128 reference into states that no operating point at the
+* same supply and temperature gives. Each point prints one line that datasheet/draw.py reads.
 option rshunt=1e15
 save v(out)
-set wr_singlescale
-set wr_vecnames
 
 * temperature at 3.3 V
-dc temp -20 85 2.5 Vdda 3.3 3.3 0.1
-let iout_ua = v(out) / 25k * 1e6
-wrdata temp_sweep.dat iout_ua
-let low = vecmin(iout_ua)
-let high = vecmax(iout_ua)
-echo "temp_min_ua = $&low"
-echo "temp_max_ua = $&high"
+alter Vdda dc=3.3
+foreach temp_c -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85
+  option temp=$temp_c
+  op
+  let iout_ua = v(out) / 25k * 1e6
+  echo "temp_point $temp_c $&iout_ua"
+end
 
 * supply at 27 C
-dc Vdda 2.8 3.6 0.02 temp 27 27 1
-let iout_ua = v(out) / 25k * 1e6
-wrdata supply_sweep.dat iout_ua
-let low = vecmin(iout_ua)
-let high = vecmax(iout_ua)
-echo "supply_min_ua = $&low"
-echo "supply_max_ua = $&high"
+option temp=27
+foreach supply 2.8 2.85 2.9 2.95 3.0 3.05 3.1 3.15 3.2 3.25 3.3 3.35 3.4 3.45 3.5 3.55 3.6
+  alter Vdda dc=$supply
+  op
+  let iout_ua = v(out) / 25k * 1e6
+  echo "supply_point $supply $&iout_ua"
+end
 .endc
 .end

@@ -37,3 +37,18 @@ def test_truncated_curve_file_fails(tmp_path):
     path.write_text("code iout_ua\n0 19.7\n1 21.7\n2 23\n3\n")
     with pytest.raises(MeasureError):
         load(str(path), ["iout_ua"], scale="code")
+
+
+def test_points_read_a_sweep_of_operating_points(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\ntemp_point 27 40.0\ntemp_point -20 39.5\ntemp_point 85 39.0\nsupply_point 3.3 40.0\n")
+    wave = draw.points(str(log), "temp_point", "temp-sweep")
+    assert list(wave["temp-sweep"]) == [-20.0, 27.0, 85.0]
+    assert list(wave["iout_ua"]) == [39.5, 40.0, 39.0]
+
+
+def test_points_need_three_points(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("supply_point 3.3 40.0\n")
+    with pytest.raises(MeasureError):
+        draw.points(str(log), "supply_point", "v-sweep")
