@@ -50,16 +50,16 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit ed51dc4 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere. Rows marked f6091ea come from `make curves` on the earlier design, with one area-1 HBT against eight area-8 units, and were not drawn again for the present reference.
+Every figure below comes from the CI run of commit ed51dc4 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere. Rows that name `make curves` come from its run on commit 4977649.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
 | output current | code 10, phase A, 20 kOhm | 37.22 | 40.02 | 43.11 | uA | 34 to 46 | output bench, extracted reference |
-| current at code 0 | 20 kOhm | 17.96 | 19.73 | 21.83 | uA | | make curves (f6091ea, earlier design), extracted reference |
-| current at code 15 | 20 kOhm | 44.91 | 49.32 | 54.57 | uA | | make curves (f6091ea, earlier design), extracted reference |
+| current at code 0 | 20 kOhm | 18.61 | 20.01 | 21.55 | uA | | make curves (4977649), extracted reference |
+| current at code 15 | 20 kOhm | 46.53 | 50.02 | 53.88 | uA | | make curves (4977649), extracted reference |
 | drift | -20 to 85 C and 2.8 to 3.6 V (8 by 3 grid), against 27 C and 3.3 V | 2.693 | 2.693 | 2.785 | % | at most 5 | drift bench, extracted reference |
 | compliance | code 10, 2.8 V, 30 against 10 kOhm | 0.00105 | 0.00108 | 0.00118 | % | at most 3 | compliance bench, extracted reference |
-| compliance knee | code 10, 2.8 V, 1% below the 10 kOhm current | 2.249 | 2.293 | 2.335 | V load | | make curves (f6091ea, earlier design), extracted reference |
+| compliance knee | code 10, 2.8 V, 1% below the 10 kOhm current | 2.254 | 2.295 | 2.324 | V load | | make curves (4977649), extracted reference |
 | wake-up | pd release to within 2% of final | 4.74 | 4.88 | 5.51 | us | at most 25 | wakeup bench, extracted reference |
 | start-up, 1 us VDDA ramp | from VDDA at 2.8 V | 4.21 | 4.31 | 4.88 | us | at most 25 | startup bench, extracted reference |
 | start-up, 1 ms VDDA ramp | from VDDA at 2.8 V | 0 | 0 | 0 | us | at most 25 | startup bench, extracted reference |
@@ -142,7 +142,7 @@ These figures are the model's, at typ, from `make closed-loop` with the paramete
 
 ## Curves
 
-The curves were drawn by `make curves` (datasheet/draw.py) at the three corners with the reference extracted, on commit f6091ea and again on c2a4087, with the earlier reference of one area-1 HBT against eight area-8 units, and were not drawn again for the present 16:128 reference: the drift sweep's deck continues a DC sweep across temperature, which gave wrong states with the present reference in the drift bench (doc/failures.md). They show the shapes of the curves; the figures of the present design are those of the table above. The therapy train is the model, drawn by `make therapy` on ed51dc4, and the layout picture of the present reference comes from `make layout-png`.
+The curves were drawn by `make curves` (datasheet/draw.py) at the three corners with the reference extracted, on commit 4977649; its drift sweep takes an operating point at each temperature and supply, as the drift bench does. The therapy train is the model, drawn by `make therapy` on ed51dc4, and the layout picture of the present reference comes from `make layout-png`.
 
 | | |
 |---|---|
@@ -151,7 +151,7 @@ The curves were drawn by `make curves` (datasheet/draw.py) at the three corners 
 | ![adaptor trip search](trip.png) | ![supply step](supply_step.png) |
 | ![therapy train on the model](therapy_train.png) | ![reference layout](reference_layout.png) |
 
-On the earlier design, current against code rose in equal steps of 1.80, 1.97 and 2.18 uA at slow, typ and fast, and departed from 20 + 2·code by up to 10.2% at slow, the untrimmed spread of the rppd sheet resistance. Against temperature the current bowed by at most 0.3%, and against VDDA it moved by 0.05%; the present reference drifts by up to 2.8% (drift bench). The compliance knee lay at 52 to 66 kOhm at 2.8 V, well beyond the 30 kOhm load, and at wake-up the dumped current overshot to 106, 116 and 123% of its final value at slow, typ and fast before it settled, before any phase can start. The trip plot shows the bench's search by halving at typ, the supply-step plot the load current through the 300 mV steps, and the therapy plot the 200 pulses of `make therapy` with the first one enlarged.
+Current against code rises in equal steps of 1.861, 2.001 and 2.155 uA at slow, typ and fast, and departs from 20 + 2·code by up to 7.8% at fast, the untrimmed spread of the rppd sheet resistance. Against temperature the current falls almost linearly, from +1.9% at -20 C to -2.7% at 85 C against its value at 27 C, and against VDDA it moves by less than 0.1%. The supply curve is not monotonic in its last digits: most of its operating points converged only through ngspice's transient fallback, which leaves about 0.03% of scatter. The compliance knee lies at 53 to 63 kOhm at 2.8 V, well beyond the 30 kOhm load. At wake-up the dumped current peaks at 217 to 231% of its final value before it settles, which happens before any phase can start (the earlier design peaked at 106 to 123%). The trip plot shows the bench's search by halving at typ, the supply-step plot the load current through the 300 mV steps, and the therapy plot the 200 pulses of `make therapy` with the first one enlarged.
 
 ## Therapy train
 
@@ -169,7 +169,6 @@ The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at 
 
 - Noise. ngspice has no periodic noise analysis, its devices are silent in transient, and no .noise estimate of the clocked comparator was made.
 - Mismatch at the slow and fast corners in CI. CI runs the 40 seeds at typ only. `make yield` ran the output and trip benches over 40 seeds at slow and fast outside CI (doc/yield.md): every seed that completed lies inside 34 to 46 uA and 85 to 97%, with a current spread of 0.90% at slow and 1.02% at fast, and 3 of the 40 trip runs at fast stopped in the solver.
-- The datasheet's curves for the present reference (see Curves).
 - The model's compliance knee and output conductance against a DC sweep. They come from a 30 us ramp of the load voltage, whose charging current biases them: a 10 us ramp gave 3.8e-5/V and 0.365 V against 2.3e-5/V and 0.325 V at typ, and the compliance bench's droop implies about 1.3e-5/V.
 - The trip bench at the crossings of process, passives, supply and temperature (doc/crossings.md ran every other short bench there, with the first comparator).
 - A supply step from the flagged state, with the array out of compliance.
