@@ -67,7 +67,7 @@ class Bench:
         self.binary = os.path.join(folder, "closed_loop.vvp")
         if not os.path.isfile(PARAMETERS):
             raise MeasureError(f"no model parameters at {PARAMETERS}")
-        subprocess.run(["iverilog", "-g2012", "-o", self.binary] + SOURCES, check=True)
+        subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", self.binary] + SOURCES, check=True)
 
     def run(self, code, load_ohm, start=SUPPLY_START, step=SUPPLY_STEP, ceiling=SUPPLY_CEILING):
         result = subprocess.run(["vvp", "-n", self.binary, f"+model_params={PARAMETERS}", f"+code={code}",

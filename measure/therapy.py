@@ -92,7 +92,7 @@ def main(argv):
     if not os.path.isfile(PARAMETERS):
         raise MeasureError(f"no model parameters at {PARAMETERS}")
 
-    subprocess.run(["iverilog", "-g2012", "-o", binary] + SOURCES, check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", binary] + SOURCES, check=True)
     started = time.perf_counter()
     result = subprocess.run(["vvp", "-n", binary, f"+model_params={PARAMETERS}", f"+record={record}",
                              f"+vdda={VDDA}", f"+temp={TEMP}"], capture_output=True, text=True)

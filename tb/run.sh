@@ -29,7 +29,7 @@ run() {
 [ -r "$params" ] || fail "no model parameters at $params"
 
 # compile
-iverilog -g2012 -o "$work/sequencer_tb.vvp" \
+iverilog -g2012 -I model -o "$work/sequencer_tb.vvp" \
   rtl/sequencer.sv model/gopstimbias_model.sv tb/sequencer_tb.sv || fail "sequencer_tb did not compile"
 iverilog -g2012 -o "$work/sequencer_reset_tb.vvp" \
   rtl/sequencer.sv tb/sequencer_reset_tb.sv || fail "sequencer_reset_tb did not compile"

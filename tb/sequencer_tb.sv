@@ -22,22 +22,7 @@ module sequencer_tb;
   logic [3:0] code_in = 4'd0;
   real vdda = 3.3, temp_c = 27.0, r_load_ohm = DrivenLoadOhm;
 
-  wire pd, phase_a, phase_b, comp_clk, ready, flag_out, flag, phase_on;
-  wire [3:0] code;
-  real i_load_ua, i_return_ua;
-
-  sequencer seq (
-      .clk, .rst_n, .enable, .phase_a_req, .phase_b_req,
-      .code_in3(code_in[3]), .code_in2(code_in[2]), .code_in1(code_in[1]), .code_in0(code_in[0]),
-      .flag, .phase_on, .pd, .phase_a, .phase_b, .comp_clk,
-      .code3(code[3]), .code2(code[2]), .code1(code[1]), .code0(code[0]),
-      .ready, .flag_out
-  );
-
-  gopstimbias_model macro (
-      .vdda, .temp_c, .r_load_ohm, .pd, .phase_a, .phase_b, .comp_clk, .code,
-      .flag, .phase_on, .i_load_ua, .i_return_ua
-  );
+  `include "sequenced_model.svh"
 
   // The clock can be held to run the guard without edges. It stays on its grid, so it
   // must be released half a period before a falling edge.

@@ -141,7 +141,7 @@ make yield           # the output and trip benches over 40 seeds at slow and fas
 | rtl/ | the sequencer |
 | tb/ | the sequencer's self-checking bench around the model, its reset test and their runner |
 | flow/ | the sequencer's OpenROAD flow script, its settings and constraints |
-| model/ | the real-number model, its agreement and therapy benches, and the parameters at typ |
+| model/ | the real-number model, its agreement, therapy and closed-loop benches, the sequencer-and-model wiring that those and the sequencer bench include (sequenced_model.svh), and the parameters at typ |
 | benches/ | ngspice decks, one a row of the specification, the model's block runs and the sequencer's d_cosim wrapper |
 | measure/ | Python measurements run after a bench (settling, trip crossing, phase charge, supply step, device stress, model fit, therapy charges) |
 | tests/ | pytest for the measurements and the model, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
