@@ -76,7 +76,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | trip_current_sigma | trip.iref_ua | max 1, sigma/mean | 40 seeds: 0.943 |  |  | % | extracted reference | met |
 | reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 5.002 | 4.653 | 5.386 | uA | extracted reference alone | met |
 
-Every figure comes from the CI run of commit ed51dc4 on a clean clone (.ci/run, which ran pytest, 72 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS: all 33 rows met, including the spread rows (every code-10 seed between 39.16 and 40.60 uA, sigma/mean 0.94%) and the guard rows, and its four planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, the guard's timer reset on the guarded requests by guard_current, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff noted that some of the drift bench's operating points converged only through ngspice's transient fallback (14, 15 and 6 of the 25 at typ, slow and fast, counted in the run logs); every one of them lies inside the 2.8% band, and the slow corner's figure equals that of a 22 by 9 grid run earlier. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, and the solver stops that 3 of the 80 trip runs over mismatch at slow and fast still meet (doc/yield.md). doc/datasheet.md carries the same figures with their minimum, typical and maximum.
+Every figure comes from the CI run of commit ed51dc4 on a clean clone (.ci/run, which ran pytest, 72 tests passed, and then `signoff run` on both configurations); the CI run of 253c8f8 gave the same figures to every digit. `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS: all 33 rows met, including the spread rows (every code-10 seed between 39.16 and 40.60 uA, sigma/mean 0.94%) and the guard rows, and its four planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, the guard's timer reset on the guarded requests by guard_current, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff noted that some of the drift bench's operating points converged only through ngspice's transient fallback (14, 15 and 6 of the 25 at typ, slow and fast, counted in the run logs); every one of them lies inside the 2.8% band, and the slow corner's figure equals that of a 22 by 9 grid run earlier. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, and the solver stops that 3 of the 80 trip runs over mismatch at slow and fast still meet (doc/yield.md). doc/datasheet.md carries the same figures with their minimum, typical and maximum.
 
 The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
@@ -105,7 +105,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The CI run of commit ed51dc4 on a clean clone took 19 min 13 s of wall time on 8 cores and 120.0 minutes of CPU time (7,156 s user and 43 s system, `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), against budgets of 25 and 120 minutes: inside both, with no margin on the CPU time. The 16:128 reference made every bench dearer: summed from the run folders' file times, the trip bench took 57 minutes for its 83 runs (38 on e3bdd02), the macro bench 23 (16), the model bench 7 (2) and the drift bench 5 (2), and the planted faults about 10. One run of this machine varies by about a sixth with its speed (83.7 and 72.1 minutes for the same benches on 93e24c6 and 5db8bfd), so a slow day would pass 120 minutes. On a 2-core machine the run would take about an hour, its CPU time shared over two cores. Removing the layout's 52 shorted dummy HBTs from the simulated netlist would save about 7% of a trip run (36.0 against 33.4 s of CPU, typ seed 1); a bench change of that kind moves the solver's stops among the seeds, which is why it was not made in this run.
+The last CI run, on a clean clone of commit 253c8f8 (`/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), was green with the same figures as the run of ed51dc4 to every digit (74 tests passed, SIGNOFF PASS for both configurations). It took 21 min 16 s of wall time on 8 cores and 135.8 minutes of CPU time (8,101 s user and 49 s system). That is within the 25-minute wall budget but over the 120-minute CPU budget, and signoff/pending carries it. The run of ed51dc4, with the same benches, took 19 min 13 s and 120.0 minutes (7,156 s user and 43 s system); every bench took about 13% longer in the second run, so the machine was slower, not the work larger. The 16:128 reference made every bench dearer: summed from the run folders' file times of the ed51dc4 run, the trip bench took 57 minutes for its 83 runs (38 on e3bdd02), the macro bench 23 (16), the model bench 7 (2) and the drift bench 5 (2), and the planted faults about 10. On a 2-core machine the run would take a little over an hour, its CPU time shared over two cores. Removing the layout's 52 shorted dummy HBTs from the simulated netlist would save about 7% of a trip run (36.0 against 33.4 s of CPU, typ seed 1); a bench change of that kind moves the solver's stops among the seeds, so it was not made.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 
