@@ -216,3 +216,19 @@ With the guard's stacks gone, the trip bench still stopped with 'timestep too sm
 - An absolute current tolerance of 1e-13 A in place of 1e-12 A ran all five to their end.
 
 The trip and output benches now run with abstol=1e-13. Over every seed it did not lower the rate: `make yield` on 38705ef stopped 3 of 40 trip runs at fast (seeds 2, 26 and 32, at 15.5 and 16.5 us) and none at slow, against 3 at fast and 1 at slow with the default tolerance, so the stops moved to other seeds. The stopped seed at typ ran through with it, and the README's CI record says how the 80 trip runs at typ ended. A replayed stop of seed 2 at fast with the clock as a smooth expression of time, without breakpoints but with the same 5 ns edges, stopped 0.7 ns before the decision edge at 19.5 us, and switching the device bypass off changed nothing, so neither the breakpoint logic nor the bypass is the cause. The cause is not found, and the item stays on the open list.
+
+## Trip stops and trip cost: solver, tolerance and bench changes tried (open)
+
+Every change below was tried on copies of saved trip decks (schematic with the reference extracted) or in screening runs of `signoff sim ... trip --samples 40 --at code=10` outside CI, and none of them is in the design.
+
+- **Sparse in place of KLU.** Each of the three KLU stops at fast in `make yield` on 38705ef (seeds 2, 26 and 32) was preceded by 3 to 6 'singular matrix' warnings naming the replica node, and each ran to its end with Sparse. Where both solvers finished, they took about the same number of iterations (14,150 with KLU and 14,162 with Sparse at fast, seed 1). ngspice refactorises with KLU in the pivot order of its last full factorisation and uses no absolute pivot tolerance. The warnings are common: 13 of the 40 slow runs of that record also had six of them and ran through, and no typ run in CI has any. Sparse cost 13% more at fast (71.5 against 63.0 s of analysis, seed 1), but at slow its factorisation took 55.3 of the 74.5 s for the first 9 us (KLU 1.2 of 19.6 s), about 6 minutes a run, so it was not taken.
+- **The MIM capacitors' series resistor.** The kit's cap_cmim puts 55 mOhm in series with each capacitor. With a copy of the kit's capacitor library without it, kept outside the project, the three KLU stops came at the same time points with the same warnings, so it is not the cause.
+- **Looser tolerances, to make the bench cheaper.**
+  - A relative tolerance of 3e-4 cut the iterations by 21 to 22% on two typ seeds, with the figures within 0.003%, but stopped 9 of 40 typ runs: four at decisions and five in the supply ramp near 0.135 us.
+  - An absolute tolerance of 1e-11 carried the four decision stops of that screen and two of its ramp stops through, but not the other three. It stops slow seed 16 at 16.5 us, which runs with 1e-13.
+  - trtol=14 stopped a typ run at its start. With Sparse, chgtol=1e-13 stopped fast seed 2 at 15.5 us, and a relative tolerance of 1e-3 stopped it at 1.5 us.
+- **Bench edges merged.** The search's update, servo window and step moved onto the clock's own edges with 5 ns edges, the run ended before the sixth decision's reset, and VDDL ramped with VDDA. Typ seed 1 took 14,096 iterations against 14,148, so the bench's own breakpoints cost almost nothing. The ramp brought a new stop at 0.4975 us (typ seed 11), so all three changes were reverted.
+- **That stop as a reproducer.** It stops in about 4 s of CPU. With itl4=100 it stops at the same time point. With trap, gmin=1e-12, a relative tolerance of 1e-5, trtol=1 or vntol=1e-5 it runs through. So from the last accepted point the next step fails for every step size and iteration limit. Which setting avoids a stop depends on the seed. The element that ngspice names changes with the tolerance (a reference HBT, or the flag pin with abstol=1e-11), and every saved node moves smoothly up to the stop.
+- **Starting from an operating point.** The wake-up is about 30% of a trip run. An operating point of the active macro, with nodesets on its 811 named nodes taken from a typ run at 12 us, failed gmin stepping at typ, at slow and on two typ seeds, after up to 213 s of CPU. It also needed Sparse, since KLU takes no nodeset on a node that has no diagonal entry.
+
+No setting was found that completes every run. The trip runs at typ in the clean-clone CI runs of ed51dc4 and 253c8f8 completed (0 of 166), and the stops at fast stay on the open list. CI's CPU time, which the trip bench leads, also stays on the open list.
