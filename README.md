@@ -105,7 +105,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The last CI run, on a clean clone of commit 253c8f8 (`/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), was green with the same figures as the run of ed51dc4 to every digit (74 tests passed, SIGNOFF PASS for both configurations). It took 21 min 16 s of wall time on 8 cores and 135.8 minutes of CPU time (8,101 s user and 49 s system). That is within the 25-minute wall budget but over the 120-minute CPU budget, and signoff/pending carries it. The run of ed51dc4, with the same benches, took 19 min 13 s and 120.0 minutes (7,156 s user and 43 s system); every bench took about 13% longer in the second run, so the machine was slower, not the work larger. The 16:128 reference made every bench dearer: summed from the run folders' file times of the ed51dc4 run, the trip bench took 57 minutes for its 83 runs (38 on e3bdd02), the macro bench 23 (16), the model bench 7 (2) and the drift bench 5 (2), and the planted faults about 10. On a 2-core machine the run would take a little over an hour, its CPU time shared over two cores. Removing the layout's 52 shorted dummy HBTs from the simulated netlist would save about 7% of a trip run (36.0 against 33.4 s of CPU, typ seed 1); a bench change of that kind moves the solver's stops among the seeds, so it was not made.
+The last CI run, on a clean clone of commit f99e1e7 (`/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), was green with the same figures as the runs of 253c8f8 and ed51dc4 to every digit (74 tests passed, SIGNOFF PASS for both configurations). It took 21 min 56 s of wall time on 8 cores and 139.2 minutes of CPU time (8,306 s user and 49 s system). That is within the 25-minute wall budget but over the 120-minute CPU budget, and signoff/pending carries it. With the same benches, the run of 253c8f8 took 21 min 16 s and 135.8 minutes, and the run of ed51dc4 19 min 13 s and 120.0 minutes (7,156 s user and 43 s system), so the machine's speed alone moves the figure by 16%. The cheaper trip runs that were tried, by looser tolerances, merged search edges and a start from an operating point, are in doc/failures.md; none was taken. The 16:128 reference made every bench dearer: summed from the run folders' file times of the ed51dc4 run, the trip bench took 57 minutes for its 83 runs (38 on e3bdd02), the macro bench 23 (16), the model bench 7 (2) and the drift bench 5 (2), and the planted faults about 10. On a 2-core machine the run would take a little over an hour, its CPU time shared over two cores. Removing the layout's 52 shorted dummy HBTs from the simulated netlist would save about 7% of a trip run (36.0 against 33.4 s of CPU, typ seed 1); a bench change of that kind moves the solver's stops among the seeds, so it was not made.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 
