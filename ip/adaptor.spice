@@ -159,6 +159,9 @@ Xflag_b_n1 flag_h_b set      vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 Xflag_b_n2 flag_h_b flag_h   vss      vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * estimated wire loads
+* The tail stack's inner nodes carry their share as well. With only their devices' femtofarad
+* or so, tail_s drifted to -2.4 V in the simulation while VDDA ramped, though nothing drives it
+* below ground, and the solver stopped there in some runs.
 Cw_int_s   int_s   vss 3f
 Cw_int_r   int_r   vss 3f
 Cw_out_s   out_s   vss 5f
@@ -167,6 +170,8 @@ Cw_set     set     vss 3f
 Cw_clear   clear   vss 3f
 Cw_flag_h  flag_h  vss 5f
 Cw_tail    tail    vss 5f
+Cw_tail_s  tail_s  vss 3f
+Cw_tail_m  tail_m  vss 3f
 Cw_decided decided vss 3f
 Cw_clk_b   clk_b   vss 10f
 

@@ -232,3 +232,7 @@ Every change below was tried on copies of saved trip decks (schematic with the r
 - **Starting from an operating point.** The wake-up is about 30% of a trip run. An operating point of the active macro, with nodesets on its 811 named nodes taken from a typ run at 12 us, failed gmin stepping at typ, at slow and on two typ seeds, after up to 213 s of CPU. It also needed Sparse, since KLU takes no nodeset on a node that has no diagonal entry.
 
 No setting was found that completes every run. The trip runs at typ in the clean-clone CI runs of ed51dc4 and 253c8f8 completed (0 of 166), and the stops at fast stay on the open list. CI's CPU time, which the trip bench leads, also stays on the open list.
+
+## Adaptor tail stack floated at power-up
+
+In a screen of the trip bench's runs at typ on a branch that moved the replica into the output array (`signoff sim signoff/gopstimbias.toml trip --corner typ`, schematic with the reference extracted), seeds 8 and 24 stopped at 0.34 us while VDDA ramped through 1.1 V, and with Sparse in place of KLU seed 8 stopped at the same time point. The saved nodes of the stopped run show the adaptor's tail_s, the node between the always-on tail device and the cut switch, drifting from 0.3 V to -2.4 V between 0.18 and 0.27 us, though nothing in the circuit drives it below ground, and coming back up by 0.4 to 0.8 V a step just before the stop. The same node reached -3.2 V in the stopped fast run of seed 2, and it set the stress bench's 4.01 V VDS. It had only its two devices' femtofarad or so and no estimated wire load, like the guard's series stacks before. With 3 fF estimated wire loads on tail_s and tail_m both seeds ran to their end, with the same currents (40.51 and 39.87 uA), and seed 1's trip stayed at 91.87%. On this design, with the loads, the stress bench at fast gives 3.736 V as the largest VDS, now on a bridge device, and the trip at fast 90.875% with a DC gap of 0.037% (`signoff sim signoff/gopstimbias.toml stress trip --corner fast --samples 0`). The stops at comparator decisions at fast are of another kind: there no node moves before the stop, and each KLU stop begins with a singular-matrix warning.
