@@ -44,12 +44,12 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | startup_fast_ramp | startup.fast_ramp_us | max 25 | 4.313 | 4.879 | 4.214 | us | extracted reference | met |
 | startup_slow_ramp | startup.slow_ramp_us | max 25 | 0 | 0 | 0 | us | extracted reference | met |
 | powerdown_current | powerdown.idd_na | max 100 | 4.724 | 1.547 | 19.92 | nA | extracted reference | met |
-| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.87 | 90.88 | 90.88 | % | extracted reference | met |
+| adaptor_trip | trip.trip_pct | min 85, max 97 | 90.87 | 90.88 | 90.87 | % | extracted reference | met |
 | adaptor_trip_mismatch | trip.trip_pct | min 85, max 97 | 40 seeds: 90.12 to 92.12, sigma 0.437 |  |  | % | extracted reference | met |
-| function_typ | macro.phase_error_pct | max 15 | 0.04078 |  |  | % | extracted reference | met |
-| function | macro.phase_error_pct | max 15 | 0.04078 | 6.946 | 7.766 | % | extracted reference | met |
+| function_typ | macro.phase_error_pct | max 15 | 0.04072 |  |  | % | extracted reference | met |
+| function | macro.phase_error_pct | max 15 | 0.04072 | 6.946 | 7.766 | % | extracted reference | met |
 | active_power | macro.active_uw | max 230 | 135.7 |  |  | uW | extracted reference | met |
-| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0003333 | 0.0008618 | 0.0001272 | % | extracted reference | met (stretch) |
+| charge_balance | macro.charge_mismatch_pct | max 1, stretch | 0.0002301 | 0.0006605 | 0.0001497 | % | extracted reference | met (stretch) |
 | reference_loop_stability | loop.phase_margin_deg | min 45 | 57.75 | 57.52 | 57.75 | deg | extracted reference | met |
 | model_agreement | model.error_pct | max 2 | 0.001679 | 0.0001263 | 0.008662 | % | model against extracted reference | met |
 | sequencer_bench | sequencer.failures | max 0 | 0 |  |  |  | logic (Icarus, around the model) | met |
@@ -58,27 +58,27 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | sequencer_setup_slack | flow.setup_slack_ns | min 0 | 299.7 |  |  | ns | logic (OpenROAD, slow and fast) | met |
 | sequencer_hold_slack | flow.hold_slack_ns | min 0 | 0.119 |  |  | ns | logic (OpenROAD, slow and fast) | met |
 | flag_pulses | macro.flag_pulses | max 0 | 0 | 0 | 0 |  | extracted reference | met |
-| vddl_absent | vddl.absent_na | max 1 | 8.237e-08 | 3.131e-06 | 3.629e-07 | nA | extracted reference | met |
-| vddl_late | vddl.late_na | max 1 | 0.005814 | 0.00721 | 0.005055 | nA | extracted reference | met |
-| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07554 | 0 | us | extracted reference | met |
-| vddl_loss_current | vddl.loss_na | max 1 | 1.378e-10 | 8.159e-11 | 4.43e-11 | nA | extracted reference | met |
+| vddl_absent | vddl.absent_na | max 1 | 1.204e-07 | 5.529e-07 | 1.319e-07 | nA | extracted reference | met |
+| vddl_late | vddl.late_na | max 1 | 0.005006 | 0.00721 | 0.004736 | nA | extracted reference | met |
+| vddl_loss_time | vddl.loss_us | max 5 | 0 | 0.07563 | 0 | us | extracted reference | met |
+| vddl_loss_current | vddl.loss_na | max 1 | 1.334e-10 | 7.869e-11 | 3.969e-11 | nA | extracted reference | met |
 | guard_time | guard.guard_time_ms | min 1, max 4 | 2.037 | 1.797 | 1.98 | ms | extracted reference | met |
-| guard_current | guard.guard_current_na | max 1 | 8.672e-12 | 1.712e-13 | 5.336e-12 | nA | extracted reference | met |
+| guard_current | guard.guard_current_na | max 1 | 8.957e-12 | 1.684e-13 | 5.296e-12 | nA | extracted reference | met |
 | supply_step_departure | supply_step.departure_pct | max 10 | 3.308 | 3.651 | 2.913 | % | extracted reference | met |
 | supply_step_recovery | supply_step.recovery_us | max 5 | 1.917 | 1.876 | 1.992 | us | extracted reference | met |
-| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.03239 | 0.04788 | 0.03492 | % | extracted reference | met |
+| trip_dc_gap | trip.dc_gap_pct | max 1 | 0.03247 | 0.04943 | 0.03738 | % | extracted reference | met |
 | trip_code0_mismatch | trip.trip_pct at code=0 | min 85, max 97 | 40 seeds: 89.63 to 92.87, sigma 0.687 |  |  | % | extracted reference | met |
 | trip_code0_sigma | trip.trip_pct at code=0 | max 1.4, sigma | 40 seeds: 0.687 |  |  | % | extracted reference | met |
 | stress_vgs | stress.max_vgs_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
 | stress_vgd | stress.max_vgd_v | max 3.6, stretch |  |  | 3.706 | V | extracted reference | missed (stretch) |
-| stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 4.008 | V | extracted reference | missed (stretch) |
+| stress_vds | stress.max_vds_v | max 3.6, stretch |  |  | 3.736 | V | extracted reference | missed (stretch) |
 | trip_current_mismatch | trip.iref_ua | min 34, max 46 | 40 seeds: 39.16 to 40.6 |  |  | uA | extracted reference | met |
 | trip_current_sigma | trip.iref_ua | max 1, sigma/mean | 40 seeds: 0.943 |  |  | % | extracted reference | met |
 | reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 5.002 | 4.653 | 5.386 | uA | extracted reference alone | met |
 
-Every figure comes from the CI run of commit ed51dc4 on a clean clone (.ci/run, which ran pytest, 72 tests passed, and then `signoff run` on both configurations); the CI run of 253c8f8 gave the same figures to every digit. `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS: all 33 rows met, including the spread rows (every code-10 seed between 39.16 and 40.60 uA, sigma/mean 0.94%) and the guard rows, and its four planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, the guard's timer reset on the guarded requests by guard_current, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff noted that some of the drift bench's operating points converged only through ngspice's transient fallback (14, 15 and 6 of the 25 at typ, slow and fast, counted in the run logs); every one of them lies inside the 2.8% band, and the slow corner's figure equals that of a 22 by 9 grid run earlier. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, and the solver stops that 3 of the 80 trip runs over mismatch at slow and fast still meet (doc/yield.md). doc/datasheet.md carries the same figures with their minimum, typical and maximum.
+Every figure comes from the CI run of commit 918d7dd on a clean clone (.ci/run, which ran pytest, 74 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS: all 33 rows met, including the spread rows (every code-10 seed between 39.16 and 40.60 uA, sigma/mean 0.94%) and the guard rows, and its four planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, the guard's timer reset on the guarded requests by guard_current, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff noted that some of the drift bench's operating points converged only through ngspice's transient fallback (14, 15 and 6 of the 25 at typ, slow and fast, counted in the run logs); every one of them lies inside the 2.8% band, and the slow corner's figure equals that of a 22 by 9 grid run earlier. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, and the solver stops that 3 of the 80 trip runs over mismatch at slow and fast still meet (doc/yield.md). doc/datasheet.md carries the same figures with their minimum, typical and maximum.
 
-The stress rows stay stretch rows. The 4.01 V is the adaptor's tail node, which sits at -0.4 V for about 40 ns while VDDA ramps through 0.9 V at power-up, and the other figures are nodes that control edges kick 20 to 110 mV beyond a rail for a few nanoseconds (doc/design_review.rst has the reason). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
+The stress rows stay stretch rows. The figures are nodes that control edges kick 20 to 140 mV beyond a rail for a few nanoseconds, the largest VDS now on a bridge device (doc/design_review.rst has the reason). The 4.01 V of earlier runs was the adaptor's tail node, which floated to -0.4 V and below in the simulation while VDDA ramped; it now carries an estimated wire load (doc/failures.md). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 
 ## Design notes
 
@@ -105,7 +105,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The last CI run, on a clean clone of commit f99e1e7 (`/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), was green with the same figures as the runs of 253c8f8 and ed51dc4 to every digit (74 tests passed, SIGNOFF PASS for both configurations). It took 21 min 56 s of wall time on 8 cores and 139.2 minutes of CPU time (8,306 s user and 49 s system). That is within the 25-minute wall budget but over the 120-minute CPU budget, and signoff/pending carries it. With the same benches, the run of 253c8f8 took 21 min 16 s and 135.8 minutes, and the run of ed51dc4 19 min 13 s and 120.0 minutes (7,156 s user and 43 s system), so the machine's speed alone moves the figure by 16%. The cheaper trip runs that were tried, by looser tolerances, merged search edges and a start from an operating point, are in doc/failures.md; none was taken. The 16:128 reference made every bench dearer: summed from the run folders' file times of the ed51dc4 run, the trip bench took 57 minutes for its 83 runs (38 on e3bdd02), the macro bench 23 (16), the model bench 7 (2) and the drift bench 5 (2), and the planted faults about 10. On a 2-core machine the run would take a little over an hour, its CPU time shared over two cores. Removing the layout's 52 shorted dummy HBTs from the simulated netlist would save about 7% of a trip run (36.0 against 33.4 s of CPU, typ seed 1); a bench change of that kind moves the solver's stops among the seeds, so it was not made.
+The last CI run, on a clean clone of commit 918d7dd (`/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), was green (74 tests passed, SIGNOFF PASS for both configurations). It took 18 min 6 s of wall time on 8 cores and 113.1 minutes of CPU time (6,745 s user and 40 s system), within both budgets. The same benches, with only two estimated wire loads fewer, took 139.2 minutes on f99e1e7 earlier the same day, 135.8 on 253c8f8 and 120.0 on ed51dc4, so the machine's speed alone moves the figure by a fifth and a later run may pass 120 minutes again; signoff/pending keeps that as an open item. The cheaper trip runs that were tried, by looser tolerances, merged search edges and a start from an operating point, are in doc/failures.md; none was taken.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 

@@ -50,7 +50,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit ed51dc4 on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere. Rows that name `make curves` come from its run on commit 4977649.
+Every figure below comes from the CI run of commit 918d7dd on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere. Rows that name `make curves` come from its run on commit 4977649.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ Every figure below comes from the CI run of commit ed51dc4 on a clean clone (`.c
 | adaptor trip, 40 seeds | code 10, typ, sigma 0.44% | 90.12 | | 92.12 | % | 85 to 97 | trip bench, extracted reference |
 | adaptor trip, 40 seeds | code 0, typ, sigma 0.69% | 89.63 | | 92.87 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
 | current before the trip search, 40 seeds | code 10, typ, sigma/mean 0.94% | 39.16 | | 40.60 | uA | 34 to 46, sigma/mean at most 1% | trip bench, extracted reference |
-| trip against the inputs' DC crossing | code 10, mismatch off | 0.032 | 0.032 | 0.048 | % | at most 1 | trip bench, extracted reference |
+| trip against the inputs' DC crossing | code 10, mismatch off | 0.032 | 0.032 | 0.049 | % | at most 1 | trip bench, extracted reference |
 | phase current error | one 50 us biphasic pulse, against 40 uA | 0.041 | 0.041 | 7.77 | % | at most 15 | macro bench with the sequencer, extracted reference |
-| charge balance | anodic against cathodic phase | 0.00013 | 0.00033 | 0.00086 | % | at most 1 (stretch) | macro bench, extracted reference |
+| charge balance | anodic against cathodic phase | 0.00015 | 0.00023 | 0.00066 | % | at most 1 (stretch) | macro bench, extracted reference |
 | flag pulses in a phase | | 0 | 0 | 0 | | 0 | macro bench, extracted reference |
 | active power | typ, less the delivered current | | 135.7 | | uW | at most 230 | macro bench, extracted reference |
 | power-down current | VDDA supply | 1.55 | 4.72 | 19.9 | nA | at most 100 at fast | powerdown bench, extracted reference |
@@ -77,7 +77,7 @@ Every figure below comes from the CI run of commit ed51dc4 on a clean clone (`.c
 | reference current | reference alone | 4.65 | 5.00 | 5.39 | uA | 4.25 to 5.75 | signoff/reference.toml, extracted |
 | supply step, departure | 300 mV in 1 us, down and up, code 10, phase A | 2.91 | 3.31 | 3.65 | % | at most 10 | supply_step bench, extracted reference |
 | supply step, recovery to 1% | same | 1.88 | 1.92 | 1.99 | us | at most 5 | supply_step bench, extracted reference |
-| electrode current, VDDL absent | VDDA ramp | | 3.1e-6 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
+| electrode current, VDDL absent | VDDA ramp | | 5.5e-7 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
 | electrode current, VDDL 100 us late | VDDA ramp | | 0.0072 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
 | VDDL lost in phase A, to under 1 nA | | | 0.076 | | us | at most 5 | vddl bench, extracted reference (largest of the corners) |
 | model against transistors | code 10, 20 kOhm | 0.00013 | 0.0017 | 0.0087 | % | at most 2 | model bench, model and extracted reference |
@@ -105,7 +105,7 @@ A phase lasts as long as its request, so a stopped clock or a stuck request woul
 | figure | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
 | guard time, phase A held, clock stopped | 1.797 | 2.037 | 2.037 | ms | 1 to 4 | guard bench, extracted reference |
-| electrode current once the guard has acted | | 8.7e-12 | | nA | at most 1 | guard bench (largest of the corners) |
+| electrode current once the guard has acted | | 9.0e-12 | | nA | at most 1 | guard bench (largest of the corners) |
 
 The guard time is at least three times the therapy's 0.5 ms phase, and a normal phase is untouched (the macro bench's phase error, charge balance and flag pulses). The model carries the guard with the time that its bench measures at the corner (guard_time_us), and the sequencer bench runs a stuck request with the clock running for 5 ms and a clock stopped in mid-phase on it.
 
@@ -163,7 +163,7 @@ model/gopstimbias_model.sv reads like its equations. The current at a code is th
 
 ## Device stress
 
-The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at fast (3.6 V, 85 C) and prints the largest terminal voltages of any MOS device. They are 3.71 V |VGS|, 3.71 V |VGD| and 4.01 V |VDS|, against the 3.3 V rating of the process and the 3.6 V at which the kit's IO cells use the same devices. The 4.01 V is the adaptor's tail node, which sits 0.4 V below ground for about 40 ns while VDDA ramps through 0.9 V at power-up. The others are nodes of logic stacks, latch outputs and the bias cascode line that control edges kick 20 to 110 mV beyond a rail for a few ns. Devices that hold the full supply for long times use the rated lengths. These rows are stretch rows and stay open (signoff/pending).
+The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at fast (3.6 V, 85 C) and prints the largest terminal voltages of any MOS device. They are 3.71 V |VGS|, 3.71 V |VGD| and 3.74 V |VDS|, against the 3.3 V rating of the process and the 3.6 V at which the kit's IO cells use the same devices. They are nodes of logic stacks, latch outputs and a bridge device that control edges kick 20 to 140 mV beyond a rail for a few ns. The 4.01 V |VDS| of earlier runs was the adaptor's tail node floating below ground in the simulation at power-up, which its estimated wire load ended. Devices that hold the full supply for long times use the rated lengths. These rows are stretch rows and stay open (signoff/pending).
 
 ## Not verified
 
