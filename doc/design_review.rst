@@ -413,11 +413,11 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
        HBT at fast (seed 8 at 16.5 us). CI runs the seeds at typ only.
      - medium
      - Most stops came from the guard's series stack and ended with it. The
-       rest came at comparator decisions; the trip and output benches now
-       run with an absolute current tolerance of 1e-13 A, which carried each
-       of them through (doc/failures.md).
-     - ``make yield`` at slow and fast (doc/yield.md lists any run that gave
-       no figure); the trip bench's 80 runs at typ in CI.
+       rest came from the adaptor's tail stack node, which floated below
+       ground at power-up with no wire load; it now carries its estimated
+       wire load (doc/failures.md).
+     - ``make yield`` at slow and fast on 8db827f, 80 of 80 trip runs
+       complete (doc/yield.md); the trip bench's 80 runs at typ in CI.
    * - 31
      - (20) The quad's power-down limit against one site's budget.
      - low

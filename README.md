@@ -76,7 +76,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | trip_current_sigma | trip.iref_ua | max 1, sigma/mean | 40 seeds: 0.943 |  |  | % | extracted reference | met |
 | reference_current (signoff/reference.toml) | reference.iref_ua | min 4.25, max 5.75 | 5.002 | 4.653 | 5.386 | uA | extracted reference alone | met |
 
-Every figure comes from the CI run of commit 918d7dd on a clean clone (.ci/run, which ran pytest, 74 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS: all 33 rows met, including the spread rows (every code-10 seed between 39.16 and 40.60 uA, sigma/mean 0.94%) and the guard rows, and its four planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, the guard's timer reset on the guarded requests by guard_current, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff noted that some of the drift bench's operating points converged only through ngspice's transient fallback (14, 15 and 6 of the 25 at typ, slow and fast, counted in the run logs); every one of them lies inside the 2.8% band, and the slow corner's figure equals that of a 22 by 9 grid run earlier. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, and the solver stops that 3 of the 80 trip runs over mismatch at slow and fast still meet (doc/yield.md). doc/datasheet.md carries the same figures with their minimum, typical and maximum.
+Every figure comes from the CI run of commit 918d7dd on a clean clone (.ci/run, which ran pytest, 74 tests passed, and then `signoff run` on both configurations). `signoff run signoff/gopstimbias.toml` ended SIGNOFF PASS: all 33 rows met, including the spread rows (every code-10 seed between 39.16 and 40.60 uA, sigma/mean 0.94%) and the guard rows, and its four planted faults caught (the swapped array bits by model_agreement, the compensation capacitor on the gate line by supply_step_departure, the guard's timer reset on the guarded requests by guard_current, and the registered power-down by sequencer_bench). `signoff run signoff/reference.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the reference_current row and its planted layout fault, caught by LVS). The source column says what was simulated. "Extracted reference" is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these figures schematic figures, since only the reference is extracted. The model row compares the real-number model with that netlist, and the logic rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the mismatch samples at typ. The rows from flag_pulses down are the project's own checks (doc/design_review.rst), and the rows above them are the specification's. signoff noted that some of the drift bench's operating points converged only through ngspice's transient fallback (14, 15 and 6 of the 25 at typ, slow and fast, counted in the run logs); every one of them lies inside the 2.8% band, and the slow corner's figure equals that of a 22 by 9 grid run earlier. signoff/pending, which CI prints, lists the stress rows, which are stretch rows and gate nothing, and the CPU time of CI, which follows the machine's speed. `make yield` on 8db827f completed all 80 trip runs and all 80 output runs over mismatch at slow and fast (doc/yield.md). doc/datasheet.md carries the same figures with their minimum, typical and maximum.
 
 The stress rows stay stretch rows. The figures are nodes that control edges kick 20 to 140 mV beyond a rail for a few nanoseconds, the largest VDS now on a bridge device (doc/design_review.rst has the reason). The 4.01 V of earlier runs was the adaptor's tail node, which floated to -0.4 V and below in the simulation while VDDA ramped; it now carries an estimated wire load (doc/failures.md). The 0.5 V wake-up kick of the gate line that the first cut had is gone.
 

@@ -176,10 +176,12 @@ The first guard bench found the fall of the electrode current with a `.meas`. Wi
 
 A guard deck for the model bench with only the reference, bias, array, bridge and adaptor stopped at the fast corner's request edge in the start-up HBT with the Sparse solver, took over 12 CPU-minutes with KLU, and at first order 124 s at typ and over 400 s at slow. The model bench now runs the guard bench's deck on the whole macro, which takes about 30 s a corner and gives guard_time_us (2012 us at typ, 1819 us at slow, 1897 us at fast).
 
-## Trip stalls under mismatch at slow and fast (open)
+## Trip stalls under mismatch at slow and fast
 
 Over 40 mismatch seeds of the trip bench at code 10 (old reference, `signoff sim signoff/gopstimbias.toml trip --corner fast --samples 40 --at code=10`), 2 of 40 runs stopped with 'timestep too small' at fast (seed 14 at 16.5 us with trouble at node pd, seed 25 at 1.50 us during the pd release, in an area-8 HBT) and 2 of 40 at slow (seeds 2 and 23, at 15.5 and 16.5 us, in the area-1 HBT). The seed 8 that first showed it completes on the current netlist, whose seeds draw differently. At the failure the HBT is at an ordinary operating point (2.29 uA and VBE 0.5965 V at seed 14), self-heating and excess phase are off, and the step collapses to 1.25e-19 s, below the 1e-18 s floor. Every stop is at an edge elsewhere in the macro: the VDDA ramp, the pd release or a comparator decision. No option removes it. pivrel=0.1, rshunt=1e12 and trapezoidal integration each left 1 or 2 of 40 stopped on other seeds, and Sparse in place of KLU, rshunt of 1e13 and 1e15, gmin of 1e-10 and 1e-12, abstol of 1e-11 and 1e-10, and chgtol=1e-12 each still stopped seed 14. A 100 fF capacitor on the area-8 node, tried in a scratch copy, moved the stop to seed 26. The absolute current tolerance lowered to 1e-14 A, which had carried an earlier HBT stall through, ran seed 14 to the end and stopped 4 others of the 40 at fast (seeds 8, 29, 32 and 40). About 4% of the runs at slow and fast stop this way, with no cause found in one seed or one device. The stops are listed in doc/yield.md and the item stays open.
 
+
+Later: the stops ended with the wire loads on the adaptor's tail stack nodes ("Adaptor tail stack floated at power-up" below).
 ## Current spread redesign left the DC benches without a solution (not merged)
 
 To bring the code-10 current's spread from 2.87% to 1% sigma, a first redesign (branch wt-mismatch, commits 44d2e17 to db9f025) measured each device group's share with mismatch on in that group alone over 40 seeds (doc/mismatch_budget.md gives the shares of the present design by the same method). The kit gives every npn13G2 instance its own emitter-area error whatever its size, so the 1:8 HBT pair led. The redesign used 16 and 128 HBT units, branch and output sources of 100 um² at the unit's W/L, a larger OTA, bias copies at L = 32 um and the VBP diode as four array units. With the reference extracted, the trip bench's 40 seeds at typ gave 39.16 to 40.60 uA, 0.94% sigma/mean, and every other bench met its row at the three corners. Three failures came with it:
@@ -217,7 +219,7 @@ With the guard's stacks gone, the trip bench still stopped with 'timestep too sm
 
 The trip and output benches now run with abstol=1e-13. Over every seed it did not lower the rate: `make yield` on 38705ef stopped 3 of 40 trip runs at fast (seeds 2, 26 and 32, at 15.5 and 16.5 us) and none at slow, against 3 at fast and 1 at slow with the default tolerance, so the stops moved to other seeds. The stopped seed at typ ran through with it, and the README's CI record says how the 80 trip runs at typ ended. A replayed stop of seed 2 at fast with the clock as a smooth expression of time, without breakpoints but with the same 5 ns edges, stopped 0.7 ns before the decision edge at 19.5 us, and switching the device bypass off changed nothing, so neither the breakpoint logic nor the bypass is the cause. The cause is not found, and the item stays on the open list.
 
-## Trip stops and trip cost: solver, tolerance and bench changes tried (open)
+## Trip stops and trip cost: solver, tolerance and bench changes tried
 
 Every change below was tried on copies of saved trip decks (schematic with the reference extracted) or in screening runs of `signoff sim ... trip --samples 40 --at code=10` outside CI, and none of them is in the design.
 
@@ -231,8 +233,8 @@ Every change below was tried on copies of saved trip decks (schematic with the r
 - **That stop as a reproducer.** It stops in about 4 s of CPU. With itl4=100 it stops at the same time point. With trap, gmin=1e-12, a relative tolerance of 1e-5, trtol=1 or vntol=1e-5 it runs through. So from the last accepted point the next step fails for every step size and iteration limit. Which setting avoids a stop depends on the seed. The element that ngspice names changes with the tolerance (a reference HBT, or the flag pin with abstol=1e-11), and every saved node moves smoothly up to the stop.
 - **Starting from an operating point.** The wake-up is about 30% of a trip run. An operating point of the active macro, with nodesets on its 811 named nodes taken from a typ run at 12 us, failed gmin stepping at typ, at slow and on two typ seeds, after up to 213 s of CPU. It also needed Sparse, since KLU takes no nodeset on a node that has no diagonal entry.
 
-No setting was found that completes every run. The trip runs at typ in the clean-clone CI runs of ed51dc4 and 253c8f8 completed (0 of 166), and the stops at fast stay on the open list. CI's CPU time, which the trip bench leads, also stays on the open list.
+No setting was found that completes every run. The trip runs at typ in the clean-clone CI runs of ed51dc4 and 253c8f8 completed (0 of 166), and the stops at fast stay on the open list. CI's CPU time, which the trip bench leads, also stays on the open list. Later, the cause of the stops was found in the adaptor's tail stack node (below), and with its wire load every run of `make yield` completed.
 
 ## Adaptor tail stack floated at power-up
 
-In a screen of the trip bench's runs at typ on a branch that moved the replica into the output array (`signoff sim signoff/gopstimbias.toml trip --corner typ`, schematic with the reference extracted), seeds 8 and 24 stopped at 0.34 us while VDDA ramped through 1.1 V, and with Sparse in place of KLU seed 8 stopped at the same time point. The saved nodes of the stopped run show the adaptor's tail_s, the node between the always-on tail device and the cut switch, drifting from 0.3 V to -2.4 V between 0.18 and 0.27 us, though nothing in the circuit drives it below ground, and coming back up by 0.4 to 0.8 V a step just before the stop. The same node reached -3.2 V in the stopped fast run of seed 2, and it set the stress bench's 4.01 V VDS. It had only its two devices' femtofarad or so and no estimated wire load, like the guard's series stacks before. With 3 fF estimated wire loads on tail_s and tail_m both seeds ran to their end, with the same currents (40.51 and 39.87 uA), and seed 1's trip stayed at 91.87%. On this design, with the loads, the stress bench at fast gives 3.736 V as the largest VDS, now on a bridge device, and the trip at fast 90.875% with a DC gap of 0.037% (`signoff sim signoff/gopstimbias.toml stress trip --corner fast --samples 0`). The stops at comparator decisions at fast are of another kind: there no node moves before the stop, and each KLU stop begins with a singular-matrix warning.
+In a screen of the trip bench's runs at typ on a branch that moved the replica into the output array (`signoff sim signoff/gopstimbias.toml trip --corner typ`, schematic with the reference extracted), seeds 8 and 24 stopped at 0.34 us while VDDA ramped through 1.1 V, and with Sparse in place of KLU seed 8 stopped at the same time point. The saved nodes of the stopped run show the adaptor's tail_s, the node between the always-on tail device and the cut switch, drifting from 0.3 V to -2.4 V between 0.18 and 0.27 us, though nothing in the circuit drives it below ground, and coming back up by 0.4 to 0.8 V a step just before the stop. The same node reached -3.2 V in the stopped fast run of seed 2, and it set the stress bench's 4.01 V VDS. It had only its two devices' femtofarad or so and no estimated wire load, like the guard's series stacks before. With 3 fF estimated wire loads on tail_s and tail_m both seeds ran to their end, with the same currents (40.51 and 39.87 uA), and seed 1's trip stayed at 91.87%. On this design, with the loads, the stress bench at fast gives 3.736 V as the largest VDS, now on a bridge device, and the trip at fast 90.875% with a DC gap of 0.037% (`signoff sim signoff/gopstimbias.toml stress trip --corner fast --samples 0`). The stops at comparator decisions at fast looked like another kind, since no node moves just before them and each KLU stop begins with a singular-matrix warning. But the same node had floated to -3.2 V earlier in those runs, and `make yield` on 8db827f, with the loads, completed all 40 trip runs and all 40 output runs at slow and at fast, seeds 2, 26 and 32 at fast included (doc/yield.md).
