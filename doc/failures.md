@@ -180,8 +180,8 @@ A guard deck for the model bench with only the reference, bias, array, bridge an
 
 Over 40 mismatch seeds of the trip bench at code 10 (old reference, `signoff sim signoff/gopstimbias.toml trip --corner fast --samples 40 --at code=10`), 2 of 40 runs stopped with 'timestep too small' at fast (seed 14 at 16.5 us with trouble at node pd, seed 25 at 1.50 us during the pd release, in an area-8 HBT) and 2 of 40 at slow (seeds 2 and 23, at 15.5 and 16.5 us, in the area-1 HBT). The seed 8 that first showed it completes on the current netlist, whose seeds draw differently. At the failure the HBT is at an ordinary operating point (2.29 uA and VBE 0.5965 V at seed 14), self-heating and excess phase are off, and the step collapses to 1.25e-19 s, below the 1e-18 s floor. Every stop is at an edge elsewhere in the macro: the VDDA ramp, the pd release or a comparator decision. No option removes it. pivrel=0.1, rshunt=1e12 and trapezoidal integration each left 1 or 2 of 40 stopped on other seeds, and Sparse in place of KLU, rshunt of 1e13 and 1e15, gmin of 1e-10 and 1e-12, abstol of 1e-11 and 1e-10, and chgtol=1e-12 each still stopped seed 14. A 100 fF capacitor on the area-8 node, tried in a scratch copy, moved the stop to seed 26. The absolute current tolerance lowered to 1e-14 A, which had carried an earlier HBT stall through, ran seed 14 to the end and stopped 4 others of the 40 at fast (seeds 8, 29, 32 and 40). About 4% of the runs at slow and fast stop this way, with no cause found in one seed or one device. The stops are listed in doc/yield.md and the item stays open.
 
-
 Later: the stops ended with the wire loads on the adaptor's tail stack nodes ("Adaptor tail stack floated at power-up" below).
+
 ## Current spread redesign left the DC benches without a solution (not merged)
 
 To bring the code-10 current's spread from 2.87% to 1% sigma, a first redesign (branch wt-mismatch, commits 44d2e17 to db9f025) measured each device group's share with mismatch on in that group alone over 40 seeds (doc/mismatch_budget.md gives the shares of the present design by the same method). The kit gives every npn13G2 instance its own emitter-area error whatever its size, so the 1:8 HBT pair led. The redesign used 16 and 128 HBT units, branch and output sources of 100 um² at the unit's W/L, a larger OTA, bias copies at L = 32 um and the VBP diode as four array units. With the reference extracted, the trip bench's 40 seeds at typ gave 39.16 to 40.60 uA, 0.94% sigma/mean, and every other bench met its row at the three corners. Three failures came with it:
@@ -217,7 +217,7 @@ With the guard's stacks gone, the trip bench still stopped with 'timestep too sm
 - Backward Euler (maxord=1), a relative tolerance of 5e-5 and trtol=3 each left at least one of the five stopped.
 - An absolute current tolerance of 1e-13 A in place of 1e-12 A ran all five to their end.
 
-The trip and output benches now run with abstol=1e-13. Over every seed it did not lower the rate: `make yield` on 38705ef stopped 3 of 40 trip runs at fast (seeds 2, 26 and 32, at 15.5 and 16.5 us) and none at slow, against 3 at fast and 1 at slow with the default tolerance, so the stops moved to other seeds. The stopped seed at typ ran through with it, and the README's CI record says how the 80 trip runs at typ ended. A replayed stop of seed 2 at fast with the clock as a smooth expression of time, without breakpoints but with the same 5 ns edges, stopped 0.7 ns before the decision edge at 19.5 us, and switching the device bypass off changed nothing, so neither the breakpoint logic nor the bypass is the cause. The cause is not found, and the item stays on the open list.
+The trip and output benches now run with abstol=1e-13. Over every seed it did not lower the rate: `make yield` on 38705ef stopped 3 of 40 trip runs at fast (seeds 2, 26 and 32, at 15.5 and 16.5 us) and none at slow, against 3 at fast and 1 at slow with the default tolerance, so the stops moved to other seeds. The stopped seed at typ ran through with it, and the README's CI record says how the 80 trip runs at typ ended. A replayed stop of seed 2 at fast with the clock as a smooth expression of time, without breakpoints but with the same 5 ns edges, stopped 0.7 ns before the decision edge at 19.5 us, and switching the device bypass off changed nothing, so neither the breakpoint logic nor the bypass is the cause. The cause was not found then. Later: the stops ended with the wire loads on the adaptor's tail stack nodes ("Adaptor tail stack floated at power-up" below).
 
 ## Trip stops and trip cost: solver, tolerance and bench changes tried
 
