@@ -105,7 +105,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses and runs `make test`.
 
-The last CI run, on a clean clone of commit 918d7dd (`/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), was green (74 tests passed, SIGNOFF PASS for both configurations). It took 18 min 6 s of wall time on 8 cores and 113.1 minutes of CPU time (6,745 s user and 40 s system), within both budgets. The same benches, with only two estimated wire loads fewer, took 139.2 minutes on f99e1e7 earlier the same day, 135.8 on 253c8f8 and 120.0 on ed51dc4, so the machine's speed alone moves the figure by a fifth and a later run may pass 120 minutes again; signoff/pending keeps that as an open item. The cheaper trip runs that were tried, by looser tolerances, merged search edges and a start from an operating point, are in doc/failures.md; none was taken.
+The last CI run, on a clean clone of commit 46fd58c (`/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME), was green with the same figures as the run of 918d7dd to every digit (74 tests passed, SIGNOFF PASS for both configurations). It took 20 min 27 s of wall time on 8 cores and 126.9 minutes of CPU time (7,570 s user and 47 s system): within the 25-minute wall budget but over the 120-minute CPU budget, and signoff/pending carries it. The run of 918d7dd, with the same benches, took 18 min 6 s and 113.1 minutes (6,745 s user and 40 s system), and runs of the same benches on f99e1e7, 253c8f8 and ed51dc4 took 139.2, 135.8 and 120.0 minutes, so the machine's speed alone moves the figure by a fifth. The cheaper trip runs that were tried, by looser tolerances, merged search edges and a start from an operating point, are in doc/failures.md; none was taken.
 
 The trip bench finds the trip by halving. The load is held still at each comparator decision and moved between decisions, up by the step after a decision that raised the flag and down after one that did not, with the step halving from 4% each time. Six decisions from 91%, the first 2 us after the load has swung to it, bracket the trip within 0.25%, and the trip is the middle of that bracket. The DC crossing of the two comparator inputs is the zero of a line fitted to their difference, held still just before each decision. The bench it replaced lowered the load by 0.4% a cycle and read the first cycle that flagged, 0.3% below the middle of the bracket that the search gives, so adaptor_trip moved from 90.61 to 90.94% and trip_dc_gap from 0.20 to 0.01 to 0.04%. With six decisions in place of seven the bracket doubled, and the trip reads 90.88% at every corner.
 
@@ -128,7 +128,7 @@ make startup-seeds   # the start-up over 40 seeds at every corner with the branc
 make yield           # the output and trip benches over 40 seeds at slow and fast, summarised into doc/yield.md
 ```
 
-`make macro` on a fresh clone of commit ed51dc4 took 7 min 30 s of wall time and 451 s of CPU at typ and printed the same figures as CI (phase error 0.041%, 135.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png is that run's build/macro_pulse.png; its flag trace is the macro's raw flag pin, which the sequencer gates into flag_out. `make therapy` on ed51dc4 took about 3 s and printed 20.0085 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png.
+`make macro` on a fresh clone of commit 46fd58c took 7 min 37 s of wall time and 458 s of CPU at typ and printed the same figures as CI (phase error 0.041%, 135.7 uW, no flag pulse, ready at 31.5 us). doc/macro_pulse.png is the build/macro_pulse.png of the same command on ed51dc4; its flag trace is the macro's raw flag pin, which the sequencer gates into flag_out. `make therapy` on ed51dc4 took about 3 s and printed 20.0085 nC in each of the 200 phases of either sign, no flag event and 1.7 s for the model run. doc/therapy_train.png is its build/therapy_train.png.
 
 `make layout` draws build/gds/reference.gds and writes the simulated netlist build/pex/reference.spice, and `make layout-png` redraws doc/reference_layout.png.
 
