@@ -8,7 +8,7 @@ MACRO   := build/signoff/gopstimbias.sim.macro/spec/macro/typ
 
 JOBS    ?= 4
 
-.PHONY: all setup sequencer sequencer-bench flow model-params therapy closed-loop macro test pytest signoff crossings startup-seeds yield curves clean
+.PHONY: all setup sequencer sequencer-bench flow model-params therapy closed-loop macro test pytest signoff crossings startup-seeds vdda-return yield curves clean
 
 all: sequencer layout
 
@@ -90,6 +90,11 @@ startup-seeds: setup
 	  $(SIGNOFF) sim build/skew/$$skew.toml startup --corner $$corner --samples 40 \
 	    -j $(JOBS) --out build/skew/run-$$skew-$$corner; \
 	done; done 2>&1 | tee build/skew/summary.log
+
+# run outside CI: VDDA collapses to 0 V and returns with phase A held, at the three corners
+vdda-return: setup sequencer layout
+	$(SIGNOFF) sim crossings/vdda_return.toml vdda_return --corner typ,slow,fast --samples 0 \
+	  -j $(JOBS) --out build/vdda_return 2>&1 | tee build/vdda_return.log
 
 # runs outside CI: the output current and the trip over 40 mismatch seeds at the slow and fast
 # corners, gathered into doc/yield.md
