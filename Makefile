@@ -96,7 +96,7 @@ startup-seeds: setup
 YIELD_RUNS := build/yield
 
 yield: setup sequencer layout
-	$(SIGNOFF) sim yield/yield.toml output trip --corner slow,fast --samples 40 --at code=10 \
+	$(SIGNOFF) sim yield/yield.toml output trip --corner slow,fast --samples 40 \
 	  -j $(JOBS) --out $(YIELD_RUNS) 2>&1 | tee $(YIELD_RUNS).log
 	$(PYTHON) yield/summary.py $(YIELD_RUNS) doc/yield.md
 

@@ -28,8 +28,7 @@ STAIR_STEPS = 32
 READ_WINDOW = (-550e-9, -50e-9)
 KNEE_DROOP = 0.01
 
-# views: the trip bench from its reference window on, the supply step bench round its edges
-TRIP_VIEW = (8e-6, 21.1e-6)
+# views: the supply step bench round its edges
 STEP_VIEW = (15e-6, 40e-6)
 STEP_SETTLED = (18e-6, 20e-6)
 
@@ -237,31 +236,22 @@ def draw_wakeup(root, out):
 
 # adaptor trip
 
-def trip_search(wave):
-    time = wave["time"]
-    level = 0.5 * float(np.max(wave["flag"]))
-    reference = trip_measure.reference_current(time, wave["iload"], wave["flag"], wave["raising"], level)
-    edges = trip_measure.decision_edges(time, wave["clock"], wave["searching"])
-    shares, highs, _ = trip_measure.decisions(time, wave["iload"], wave["flag"], wave["vreplica"] - wave["vsense"],
-                                             edges, reference, level)
-    percent, _, _ = trip_measure.trip_share(shares, highs)
-    return reference, edges, shares, highs, percent
-
-
 def draw_trip(root, out, corner="typ"):
     notes = []
-    names = ["iload", "flag", "vsense", "vreplica", "raising", "searching", "clock"]
     for each in CORNERS:
-        wave = load(os.path.join(run_folder(root, "trip", each), "trip.dat"), names)
-        reference, edges, shares, highs, percent = trip_search(wave)
-        notes.append(f"{each}: {reference * 1e6:.3f} uA before the rise, trip at {percent:.2f}% "
-                     f"({reference * percent / 100 * 1e6:.3f} uA) after {len(edges)} decisions")
+        wave = load(os.path.join(run_folder(root, "trip", each), "trip.dat"), trip_measure.NAMES)
+        first, second = trip_measure.searches(wave)
+        for result in (first, second):
+            reference, percent = result["reference"], result["percent"]
+            notes.append(f"{each}, code {result['code']}: {reference * 1e6:.3f} uA before the rise, trip at "
+                         f"{percent:.2f}% ({reference * percent / 100 * 1e6:.3f} uA) after {len(result['edges'])} decisions")
         if each == corner:
-            drawn = (wave, reference, edges, shares, highs, percent)
+            drawn = (wave, first["reference"], first["edges"], first["shares"], first["highs"], first["percent"])
 
     wave, reference, edges, shares, highs, percent = drawn
     time = wave["time"] * 1e6
-    view = (wave["time"] >= TRIP_VIEW[0]) & (wave["time"] <= TRIP_VIEW[1])
+    start = trip_measure.search_starts(wave["time"], wave["raising"])[0] - trip_measure.REFERENCE_WINDOW
+    view = (wave["time"] >= start) & (wave["time"] <= edges[-1] + 0.6e-6)
     figure, (top, middle, bottom) = new_figure(3, 1, sharex=True, gridspec_kw={"height_ratios": [2, 2, 1]})
     top.plot(time[view], wave["iload"][view] * 1e6, color="tab:blue", linewidth=1)
     top.axhline(reference * percent / 100 * 1e6, color="tab:red", linestyle="--", linewidth=1,

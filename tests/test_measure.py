@@ -81,8 +81,9 @@ def test_rising_crossings_finds_every_rise_and_no_fall():
 # trip
 
 def test_trip_search_brackets_a_known_trip(tmp_path):
-    # the comparator flags below 90.95%; seven halving decisions from 91%
-    # bracket it within 0.125%, and the inputs cross at 200/220 = 90.909%
+    # the comparator flags below 90.95% at code 10 and below 91.6% at code 0;
+    # seven halving decisions from 91% bracket each within 0.125%, and the
+    # inputs cross at 200/220 = 90.909% and at 91.5%
     values = figures(run_cli("measure.trip", copy_as(tmp_path, "trip.dat", "trip.dat")).stdout)
     assert values["decisions"] == 7
     assert values["bracket_pct"] == pytest.approx(0.125, abs=1e-6)
@@ -92,21 +93,54 @@ def test_trip_search_brackets_a_known_trip(tmp_path):
     assert values["dc_trip_pct"] == pytest.approx(100 * 200 / 220, abs=1e-3)
 
 
+def test_trip_second_search_at_code_0(tmp_path):
+    values = figures(run_cli("measure.trip", copy_as(tmp_path, "trip.dat", "trip.dat")).stdout)
+    assert values["code0_decisions"] == 7
+    assert values["code0_bracket_pct"] == pytest.approx(0.125, abs=1e-6)
+    assert abs(values["code0_trip_pct"] - 91.6) <= 0.5 * values["code0_bracket_pct"]
+    assert values["code0_iref_ua"] == pytest.approx(21.0, rel=1e-6)
+    assert values["code0_itrip_ua"] == pytest.approx(0.21 * values["code0_trip_pct"], rel=1e-5)
+    assert values["code0_dc_trip_pct"] == pytest.approx(91.5, abs=1e-3)
+    assert values["code0_dc_gap_pct"] == pytest.approx(abs(values["code0_trip_pct"] - 91.5), abs=1e-3)
+
+
 def test_trip_dc_crossing_leaves_out_the_kicks(tmp_path):
     # a 20 mV, 30 ns kick after every edge; the held window before each edge
     # leaves it out, and the same decisions give the same trip
     values = figures(run_cli("measure.trip", copy_as(tmp_path, "trip_kicked.dat", "trip.dat")).stdout)
     assert values["dc_trip_pct"] == pytest.approx(100 * 200 / 220, abs=1e-3)
     assert abs(values["trip_pct"] - 90.95) <= 0.5 * values["bracket_pct"]
+    assert values["code0_dc_trip_pct"] == pytest.approx(91.5, abs=1e-3)
+    assert abs(values["code0_trip_pct"] - 91.6) <= 0.5 * values["code0_bracket_pct"]
     wave = core.load(case("trip_kicked.dat"), ["vsense"])
     assert np.min(wave["vsense"]) < 0.18
 
 
+@pytest.mark.parametrize("name, message", [
+    ("trip_one_search.dat", "rises 1 times"),
+    ("trip_swapped.dat", "second search ran at code 10"),
+])
+def test_trip_refuses_a_record_without_both_searches_in_order(tmp_path, name, message):
+    # a record that ends after the code-10 search, and one with the code-0 search first
+    result = run_cli("measure.trip", copy_as(tmp_path, name, "trip.dat"))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "trip_pct" not in result.stdout
+
+
+def test_trip_refuses_a_code_change_inside_a_search():
+    wave = core.load(case("trip.dat"), trip.NAMES)
+    time = wave["time"]
+    start, _ = trip.search_starts(time, wave["raising"])
+    wave["code3"] = np.where(time > start + 1e-6, 0.0, wave["code3"])
+    with pytest.raises(core.MeasureError, match="code changes"):
+        trip.searches(wave)
+
+
 def test_trip_refuses_a_flag_that_never_cleared():
     time = np.linspace(0, 20e-6, 201)
-    raising = (time > 10e-6).astype(float)
     with pytest.raises(core.MeasureError, match="already high"):
-        trip.reference_current(time, np.full_like(time, 40e-6), np.full_like(time, 1.2), raising, 0.6)
+        trip.reference_current(time, np.full_like(time, 40e-6), np.full_like(time, 1.2), 10e-6, 0.6)
 
 
 @pytest.mark.parametrize("highs, message", [
@@ -128,8 +162,9 @@ def test_trip_dc_crossing_is_carried_past_the_decisions():
 
 
 def test_trip_refuses_a_record_without_enough_decisions(tmp_path):
-    wave = core.load(case("trip.dat"), ["iload", "flag", "vsense", "vreplica", "raising", "searching", "clock"])
-    edges = trip.decision_edges(wave["time"], wave["clock"], wave["searching"])
+    wave = core.load(case("trip.dat"), trip.NAMES)
+    first, second = trip.search_starts(wave["time"], wave["raising"])
+    edges = trip.decision_edges(wave["time"], wave["clock"], wave["searching"], first, second)
     assert len(edges) == 7
     with pytest.raises(core.MeasureError, match="only 3 decisions"):
         trip.decisions(wave["time"], wave["iload"], wave["flag"], wave["vreplica"] - wave["vsense"],

@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-FIGURES = [("output", "iout_ua", "uA", (34, 46)), ("trip", "iref_ua", "uA", (34, 46)), ("trip", "trip_pct", "%", (85, 97))]
+FIGURES = [("output", "iout_ua", "uA", (34, 46)), ("trip", "iref_ua", "uA", (34, 46)), ("trip", "trip_pct", "%", (85, 97)),
+           ("trip", "code0_trip_pct", "%", (85, 97))]
 CORNERS = ["slow", "fast"]
 COMMAND = "make yield"
 
@@ -66,9 +67,10 @@ def main(runs, target):
         "at the slow corner (ss, 2.8 V, -20 C, worst-case passives) and the fast corner (ff, 3.6 V, 85 C, "
         "best-case passives), with the reference extracted from its layout and every other block as its schematic. "
         f"The run is `{COMMAND}` on commit {commit}, which runs "
-        "`signoff sim yield/yield.toml output trip --corner slow,fast --samples 40 --at code=10` "
+        "`signoff sim yield/yield.toml output trip --corner slow,fast --samples 40` "
         "and then `python3 yield/summary.py build/yield doc/yield.md`. "
-        "The trip bench's iref_ua is the code-10 current held before the load rises.",
+        "Each trip run searches the trip at code 10 and then at code 0. Its iref_ua is the code-10 current "
+        "held before the load rises, and code0_trip_pct is the trip of the second search.",
         "",
         "| figure | corner | seeds | min | max | sigma/mean (%) | unit |",
         "|---|---|---|---|---|---|---|",

@@ -38,64 +38,113 @@ def startup(name, ramp):
     write(name, {"time": time, "vdda": vdda, "iref": iref})
 
 
-def trip_search(kick=0.0):
-    # the trip bench's search of the share by halving, as measure/trip.py reads
-    # it: 44 uA until the load rises at 13 us, one clock edge at 12.5 us, the
-    # clock stopped until the decisions at 15.5 us + k us, the load held round each edge and
-    # moved to the next target from 550 to 950 ns after it. The comparator
-    # flags a share below 90.95%; the inputs cross at 200/220 = 90.909%.
-    # kick adds that many volts to the sense input for 30 ns after each edge,
-    # as the latch gives it, which the held window before the edge leaves out.
-    reference, threshold = 44e-6, 0.9095
-    edges = np.concatenate(([12.5e-6], 15.5e-6 + 1e-6 * np.arange(7)))
-    decisions = edges[1:]
-    knots_t, knots_s = [0.0, 13e-6, 13.45e-6], [1.0, 1.0, 0.93]
+TRIP_RISE, TRIP_STRIDE = 11.5e-6, 13e-6
+
+
+def trip_record(searches, kick=0.0, decisions=7):
+    # the trip bench's two searches of the share by halving, as measure/trip.py
+    # reads them. Search i raises the load at 11.5 us + i * 13 us after a
+    # 2 us reference window and one clock edge 0.5 us before the rise; the
+    # clock then stops until the decisions at the rise + 2.5 us + k us. The
+    # load is held round each edge and moved to the next target from 550 to
+    # 950 ns after it. Between searches the load returns to full current,
+    # phase A stops the current for 1 us and the code changes in the middle.
+    # searches holds (code, current, share below which the comparator flags,
+    # share at which the inputs cross). kick adds that many volts to the sense
+    # input for 30 ns after each edge, as the latch gives it, which the held
+    # window before the edge leaves out.
+    knots_t, knots_i, knots_r = [0.0], [searches[0][1]], [searches[0][1] * searches[0][3]]
     flag_t, flag_v = [0.0], [1.2]
-    knots_t += [15.05e-6, 15.45e-6]
-    knots_s += [0.93, 0.91]
-    target, step = 0.91, 0.04
-    high_before = False
-    flag_t += [12.52e-6, 12.53e-6]
-    flag_v += [1.2, 0.0]
-    for edge in decisions:
-        high = target < threshold
-        level = 1.2 if high else 0.0
-        flag_t += [edge + 20e-9, edge + 30e-9]
-        flag_v += [1.2 if high_before else 0.0, level]
-        high_before = high
-        new_target = target + (step if high else -step)
-        knots_t += [edge + 550e-9, edge + 950e-9]
-        knots_s += [target, new_target]
-        target, step = new_target, step / 2
-    stop = decisions[-1] + 600e-9
-    knots_t.append(stop)
-    knots_s.append(target)
+    code_t, codes = [0.0], [searches[0][0]]
+    running, search_spans, raised, edges = [], [], [], []
+    for index, (code, current, threshold, crossing) in enumerate(searches):
+        rise = TRIP_RISE + index * TRIP_STRIDE
+        first = rise + 2.5e-6
+        decided = first + 1e-6 * np.arange(decisions)
+        if index > 0:
+            off = edges[-1] + 1e-6
+            knots_t += [off - 1e-9, off, off + 1e-6, off + 1e-6 + 1e-9]
+            knots_i += [current_before, 0.0, 0.0, current]
+            knots_r += [replica_before, replica_before, current * crossing, current * crossing]
+            code_t.append(off + 0.5e-6)
+            codes.append(code)
+        knots_t += [rise - 2.5e-6, rise, rise + 0.45e-6, first - 0.45e-6, first - 0.05e-6]
+        knots_i += [current, current, 0.93 * current, 0.93 * current, 0.91 * current]
+        knots_r += [current * crossing] * 5
+        flag_t += [rise - 0.48e-6, rise - 0.47e-6]
+        flag_v += [flag_v[-1], 0.0]
+        running += [(rise - 0.5e-6, rise + 0.2e-6), (first - 0.3e-6, decided[-1] + 0.7e-6)]
+        search_spans.append((first - 0.45e-6, decided[-1] + 0.45e-6))
+        raised.append((rise, decided[-1] + 0.5e-6))
+        target, step, high_before = 0.91, 0.04, False
+        for edge in decided:
+            high = target < threshold
+            flag_t += [edge + 20e-9, edge + 30e-9]
+            flag_v += [1.2 if high_before else 0.0, 1.2 if high else 0.0]
+            high_before = high
+            if edge == decided[-1]:
+                break
+            new_target = target + (step if high else -step)
+            knots_t += [edge + 550e-9, edge + 950e-9]
+            knots_i += [target * current, new_target * current]
+            knots_r += [current * crossing] * 2
+            target, step = new_target, step / 2
+        knots_t += [decided[-1] + 0.5e-6, decided[-1] + 0.9e-6]
+        knots_i += [target * current, current]
+        knots_r += [current * crossing] * 2
+        current_before, replica_before = current, current * crossing
+        edges += [rise - 0.5e-6, *decided]
+    edges = np.array(edges)
+    stop = edges[-1] + 0.45e-6
     flag_t.append(stop)
     flag_v.append(flag_v[-1])
-    grid = np.concatenate([np.linspace(0, stop, 2311), knots_t, flag_t, edges - 0.1e-9, edges, edges + 5e-9,
+    grid = np.concatenate([np.linspace(0, stop, 1201), knots_t, flag_t, edges - 0.1e-9, edges, edges + 5e-9,
                            edges + 30e-9, edges + 30.1e-9, edges + 500e-9, edges + 505e-9])
     time = np.unique(grid[grid <= stop])
-    share = np.interp(time, knots_t, knots_s)
-    iload = share * reference
+    iload = np.interp(time, knots_t, knots_i)
     flag = np.interp(time, flag_t, flag_v)
-    phase = time - 12.5e-6 - np.floor((time - 12.5e-6) / 1e-6) * 1e-6
-    running = (time >= 12.5e-6) & ((time < 13.2e-6) | (time > 15.2e-6))
-    clock = np.where(running, np.clip(phase / 5e-9, 0, 1) * np.clip((505e-9 - phase) / 5e-9, 0, 1) * 1.2, 0.0)
-    kicked = running & (phase <= 30.05e-9)
+    phase = time - TRIP_RISE - 0.5e-6 - np.floor((time - TRIP_RISE - 0.5e-6) / 1e-6) * 1e-6
+    on = np.zeros_like(time, dtype=bool)
+    for start, end in running:
+        on |= (time >= start) & (time < end)
+    clock = np.where(on, np.clip(phase / 5e-9, 0, 1) * np.clip((505e-9 - phase) / 5e-9, 0, 1) * 1.2, 0.0)
+    kicked = on & (phase <= 30.05e-9)
     vsense = iload * 5e3 + np.where(kicked, kick, 0.0)
-    vreplica = np.full_like(time, reference / 11 * 50e3)
-    raising = np.where(time < 13e-6, 0.0, 1.0)
-    searching = np.where(time < 15.05e-6, 0.0, 1.0)
-    return {"time": time, "iload": iload, "flag": flag, "vsense": vsense, "vreplica": vreplica,
-            "raising": raising, "searching": searching, "clock": clock}
+    vreplica = np.interp(time, knots_t, knots_r) * 5e3
+    raising = np.zeros_like(time)
+    for start, end in raised:
+        raising[(time >= start) & (time < end)] = 1.0
+    searching = np.zeros_like(time)
+    for start, end in search_spans:
+        searching[(time >= start) & (time < end)] = 1.0
+    record = {"time": time, "iload": iload, "flag": flag, "vsense": vsense, "vreplica": vreplica,
+              "raising": raising, "searching": searching, "clock": clock}
+    code = np.array(codes)[np.searchsorted(code_t, time, side="right") - 1]
+    for bit, pin in enumerate(["code0", "code1", "code2", "code3"]):
+        record[pin] = 1.2 * ((code >> bit) & 1)
+    return record
+
+
+# code 10 at 44 uA flags below 90.95% with inputs crossing at 200/220 = 90.909%;
+# code 0 at 21 uA flags below 91.6% with inputs crossing at 91.5%
+CODE10_SEARCH = (10, 44e-6, 0.9095, 200 / 220)
+CODE0_SEARCH = (0, 21e-6, 0.916, 0.915)
 
 
 def trip():
-    write("trip.dat", trip_search())
+    write("trip.dat", trip_record([CODE10_SEARCH, CODE0_SEARCH]))
 
 
 def trip_kicked():
-    write("trip_kicked.dat", trip_search(kick=-0.02))
+    write("trip_kicked.dat", trip_record([CODE10_SEARCH, CODE0_SEARCH], kick=-0.02))
+
+
+def trip_one_search():
+    write("trip_one_search.dat", trip_record([CODE10_SEARCH]))
+
+
+def trip_swapped():
+    write("trip_swapped.dat", trip_record([CODE0_SEARCH, CODE10_SEARCH]))
 
 
 def macro(name, current_a, current_b, flag_in_b):
@@ -247,6 +296,8 @@ if __name__ == "__main__":
     startup("startup_slow.dat", 1e-3)
     trip()
     trip_kicked()
+    trip_one_search()
+    trip_swapped()
     damaged()
     macro("macro_a_high.dat", 42e-6, 38.4e-6, False)
     macro("macro_b_high.dat", 38.4e-6, 42e-6, True)
