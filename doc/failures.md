@@ -238,3 +238,7 @@ No setting was found that completes every run. The trip runs at typ in the clean
 ## Adaptor tail stack floated at power-up
 
 In a screen of the trip bench's runs at typ on a branch that moved the replica into the output array (`signoff sim signoff/gopstimbias.toml trip --corner typ`, schematic with the reference extracted), seeds 8 and 24 stopped at 0.34 us while VDDA ramped through 1.1 V, and with Sparse in place of KLU seed 8 stopped at the same time point. The saved nodes of the stopped run show the adaptor's tail_s, the node between the always-on tail device and the cut switch, drifting from 0.3 V to -2.4 V between 0.18 and 0.27 us, though nothing in the circuit drives it below ground, and coming back up by 0.4 to 0.8 V a step just before the stop. The same node reached -3.2 V in the stopped fast run of seed 2, and it set the stress bench's 4.01 V VDS. It had only its two devices' femtofarad or so and no estimated wire load, like the guard's series stacks before. With 3 fF estimated wire loads on tail_s and tail_m both seeds ran to their end, with the same currents (40.51 and 39.87 uA), and seed 1's trip stayed at 91.87%. On this design, with the loads, the stress bench at fast gives 3.736 V as the largest VDS, now on a bridge device, and the trip at fast 90.875% with a DC gap of 0.037% (`signoff sim signoff/gopstimbias.toml stress trip --corner fast --samples 0`). The stops at comparator decisions at fast looked like another kind, since no node moves just before them and each KLU stop begins with a singular-matrix warning. But the same node had floated to -3.2 V earlier in those runs, and `make yield` on 8db827f, with the loads, completed all 40 trip runs and all 40 output runs at slow and at fast, seeds 2, 26 and 32 at fast included (doc/yield.md).
+
+## One wake-up for both trip codes cost nearly as much as two runs
+
+The trip bench now searches code 10 and then code 0 in one run (6358c36), in place of a run for each code. Its nominal run at typ took 26,836 solver iterations and 92.2 CPU-seconds, against 13,696 iterations and 50.8 s for the one-search run of 2dcb9dc, both timed side by side with `/usr/bin/time -v signoff sim signoff/gopstimbias.toml trip --corner typ --samples 0`. The 43 runs therefore cost about as much as 78 of the old ones. The wake-up and pre-roll that the second search no longer needs took 2,760 iterations, while the phase end, code change, phase start and settling between the searches take 3,100. The twelve comparator cycles take about 16,900 iterations, 63% of the run, and an idle microsecond costs about 40, so the shorter pre-roll and reference window save little. Returning the series voltage while phase A is off saved 450 iterations. Changing the code with phase A on would save another 1,850 and leaving out the second search's clearing decision 1,300, but the first is not what the chip does and the second drops the check that the comparator clears at full code-0 current, so neither was taken. The trip bench's CPU target stays open.
