@@ -179,3 +179,7 @@ Over 40 seeds at slow and fast, 2 to 4 trip runs stopped with 'timestep too smal
 ## Adaptor tail stack floated at power-up
 
 Typ seeds 8 and 24 of a trip screen stopped at 0.34 us in the VDDA ramp. The saved nodes show the adaptor's tail_s drifting to -2.4 V with nothing driving it, since it had only its devices' femtofarad. 3 fF estimated wire loads on tail_s and tail_m ran both seeds through, and `make yield` on 8db827f completed all 80 trip and 80 output runs at slow and fast. The stress bench's 4.01 V VDS, set by the same node, fell to 3.736 V.
+
+## One wake-up for both trip codes cost nearly as much as two runs
+
+The trip bench that searches code 10 and then code 0 in one run took 26,836 solver iterations and 92.2 CPU-seconds at typ, against 13,696 and 50.8 s for the one-search run of 2dcb9dc (`/usr/bin/time -v signoff sim signoff/gopstimbias.toml trip --corner typ --samples 0`, side by side). The wake-up that the second search no longer needs took only 2,760 iterations, while the phase end, code change and phase start between the searches take 3,100 and the twelve comparator cycles 16,900. Returning the load's series voltage while phase A is off saved 450.
