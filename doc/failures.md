@@ -238,3 +238,9 @@ No setting was found that completes every run. The trip runs at typ in the clean
 ## Adaptor tail stack floated at power-up
 
 In a screen of the trip bench's runs at typ on a branch that moved the replica into the output array (`signoff sim signoff/gopstimbias.toml trip --corner typ`, schematic with the reference extracted), seeds 8 and 24 stopped at 0.34 us while VDDA ramped through 1.1 V, and with Sparse in place of KLU seed 8 stopped at the same time point. The saved nodes of the stopped run show the adaptor's tail_s, the node between the always-on tail device and the cut switch, drifting from 0.3 V to -2.4 V between 0.18 and 0.27 us, though nothing in the circuit drives it below ground, and coming back up by 0.4 to 0.8 V a step just before the stop. The same node reached -3.2 V in the stopped fast run of seed 2, and it set the stress bench's 4.01 V VDS. It had only its two devices' femtofarad or so and no estimated wire load, like the guard's series stacks before. With 3 fF estimated wire loads on tail_s and tail_m both seeds ran to their end, with the same currents (40.51 and 39.87 uA), and seed 1's trip stayed at 91.87%. On this design, with the loads, the stress bench at fast gives 3.736 V as the largest VDS, now on a bridge device, and the trip at fast 90.875% with a DC gap of 0.037% (`signoff sim signoff/gopstimbias.toml stress trip --corner fast --samples 0`). The stops at comparator decisions at fast looked like another kind, since no node moves just before them and each KLU stop begins with a singular-matrix warning. But the same node had floated to -3.2 V earlier in those runs, and `make yield` on 8db827f, with the loads, completed all 40 trip runs and all 40 output runs at slow and at fast, seeds 2, 26 and 32 at fast included (doc/yield.md).
+
+## Drift margin spent on the R2 ratio
+
+The 16:128 redesign cut R2 from 23 to 20 segments to bring the current back to 5 uA, and current_drift went from 0.34% to 2.69, 2.70 and 2.79% at typ, slow and fast (drift bench, extracted reference). Each HBT unit carries a sixteenth of the branch current, so VBE is lower and falls faster with temperature, and the shorter R2 gave that CTAT part too large a share: the current fell by 4.5% from -20 to 85 C. R2 is now 26 segments and every segment 32.55 um long instead of 37.6 um, which raises the PTAT share and keeps the current near 5 uA. The drift is 0.49, 0.42 and 0.50%.
+
+A first cut with 32.6 um segments left the loop bench at slow without an operating point: gmin stepping, source stepping and the transient fallback all failed with every node at NaN. The same extracted netlist with 32.4, 32.45, 32.5, 32.55, 32.65, 32.7 or 32.8 um converged to 4.5 uA and 60 deg, so the stop belongs to that one value and not to the circuit.

@@ -8,13 +8,13 @@ Each group below had its mismatch switched on alone, with the kit's mismatch lib
 
 ## Shares in the present design
 
-Sizes of commit 44d2e17: 16 area-1 and 128 area-8 HBT units, branch and output sources of 100 um2 at the unit's W/L, a larger OTA, bias copies at L = 32 um and the VBP diode as four array units. The start-up change that followed (an always-on hold source in place of the keeper) touches only the "other reference devices" group.
+Sizes of commit 44d2e17: 16 area-1 and 128 area-8 HBT units, branch and output sources of 100 um2 at the unit's W/L, a larger OTA, bias copies at L = 32 um and the VBP diode as four array units. The start-up change that followed (an always-on hold source in place of the keeper) touches only the "other reference devices" group. The resistors were later re-centred for the temperature drift, with R2 strings of 26 segments and every segment 32.55 um long, and their two rows were measured again on that design (0.063 and 0.068% before). R1's share grew because the shorter segments match less well and R1 now carries a larger PTAT share of the current, and R2's fell because its strings have more area in all and carry a smaller share.
 
 | group | devices | sigma/mean of the output (%) |
 |---|---|---|
 | HBT pair | 16 area-1 and 128 area-8 npn13G2 units | 0.495 |
-| R1 | three rppd segments | 0.063 |
-| R2 | two strings of 20 rppd segments | 0.068 |
+| R1 | three rppd segments | 0.075 |
+| R2 | two strings of 26 rppd segments | 0.059 |
 | OTA input pair | Xin1, Xin2 | 0.245 |
 | OTA first-stage loads | Xld1, Xld2 | 0.306 |
 | branch sources | Xpa, Xpb | 0.273 |
