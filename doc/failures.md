@@ -244,3 +244,7 @@ In a screen of the trip bench's runs at typ on a branch that moved the replica i
 The 16:128 redesign cut R2 from 23 to 20 segments to bring the current back to 5 uA, and current_drift went from 0.34% to 2.69, 2.70 and 2.79% at typ, slow and fast (drift bench, extracted reference). Each HBT unit carries a sixteenth of the branch current, so VBE is lower and falls faster with temperature, and the shorter R2 gave that CTAT part too large a share: the current fell by 4.5% from -20 to 85 C. R2 is now 26 segments and every segment 32.55 um long instead of 37.6 um, which raises the PTAT share and keeps the current near 5 uA. The drift is 0.49, 0.42 and 0.50%.
 
 A first cut with 32.6 um segments left the loop bench at slow without an operating point: gmin stepping, source stepping and the transient fallback all failed with every node at NaN. The same extracted netlist with 32.4, 32.45, 32.5, 32.55, 32.65, 32.7 or 32.8 um converged to 4.5 uA and 60 deg, so the stop belongs to that one value and not to the circuit.
+
+## Current spread over 1% after the drift re-centring (open)
+
+On the re-centred reference the trip bench's 40 seeds at typ gave a code-10 spread of 1.035% sigma/mean against the 1% row, and 0.943% before (`signoff sim signoff/gopstimbias.toml trip --corner typ --samples 40 --at code=10`, reference extracted). The resistor shares hardly moved (0.075 and 0.059%). The cause is the PTAT share itself: the current's sensitivity to any error on dVBE, from the HBT area, the OTA offset or the branch sources, is the PTAT share over dVBE, and flat drift needs that share at about 0.43 instead of 0.37. A larger OTA pair and loads at unchanged W/L were tried in a scratch deck, but its operating points left the running state in many seeds, so the result says nothing yet. The row stays missed until the OTA or HBT term is made smaller.

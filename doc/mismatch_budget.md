@@ -28,7 +28,11 @@ Sizes of commit 44d2e17: 16 area-1 and 128 area-8 HBT units, branch and output s
 | output array | unit sources and cascodes | 0.119 |
 
 
-The root-sum-square of the shares is 0.79%. With every group on, the 40 seeds gave 0.91%, and the reference current alone 0.83%. The two totals differ by about the uncertainty of a sigma from 40 seeds, which is near 11%. The sum stays at or below 1%. The figure that CI judges is the trip bench's own 40 seeds at code 10 with the reference extracted from its layout (row trip_current_sigma); the README gives its value from the last CI run.
+The root-sum-square of the shares is 0.79%. With every group on, the 40 seeds gave 0.91%, and the reference current alone 0.83%. The two totals differ by about the uncertainty of a sigma from 40 seeds, which is near 11%. That sum held on the earlier resistor ratio. The figure that CI judges is the trip bench's own 40 seeds at code 10 with the reference extracted from its layout (row trip_current_sigma); the README gives its value from the last CI run.
+
+## Effect of the re-centred temperature coefficient
+
+The HBT pair, the OTA and the branch sources move the current through the error they put on dVBE, and the current's sensitivity to that error is the PTAT share over dVBE. The re-centring raised the PTAT share from about 0.37 to 0.43 of the current, so those rows, measured on the earlier ratio, grow by about 17%, and the root-sum-square by about 14% to near 0.90%. The measurements point the same way, within the noise of 40 seeds. With every group on, the scratch deck gave 0.68% on the earlier ratio and 0.96% on the re-centred one over 40 seeds each, and the trip bench's 40 seeds at typ (`signoff sim signoff/gopstimbias.toml trip --corner typ --samples 40 --at code=10`, reference extracted) gave 1.035% against 0.943% before, every seed between 38.29 and 40.42 uA (1.10 times the earlier figure). The drift and the spread therefore trade against each other through the PTAT share, and the 1% row needs the OTA or the HBT term smaller again.
 
 The HBT pair and the OTA still lead. A further halving of the spread would need the OTA's offset and the HBT area error together, so the next step would be a larger pair and loads, or chopping, rather than more HBT units.
 
