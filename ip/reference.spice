@@ -3,11 +3,12 @@
 .subckt reference vdda vss pd pd_b iref ota_out gate
 
 * branch, output and OTA current sources, 1 uA per w=1u l=5u unit or its scaled copy
-* The branch and output sources are 100 um2 each at the unit's W/L, since their mismatch
-* moves the output current one for one.
-Xpa   va      gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
-Xpb   vb      gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
-Xpout iref    gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
+* The branch and output sources are 150 um2 each at the unit's W/L, since their mismatch
+* moves the output current one for one. Larger ones slowed the wake-up, since the start-up
+* overshoot recovers through the gate line.
+Xpa   va      gate vdda vdda sg13_hv_pmos w=12.25u l=12.25u ng=5
+Xpb   vb      gate vdda vdda sg13_hv_pmos w=12.25u l=12.25u ng=5
+Xpout iref    gate vdda vdda sg13_hv_pmos w=12.25u l=12.25u ng=5
 Xptail tail   gate vdda vdda sg13_hv_pmos w=4u l=5u ng=4  ; 4 uA, keeps the loop fast with the larger pair and loads
 Xpload ota_out ota_out vdda vdda sg13_hv_pmos w=8u l=5u ng=8  ; output diode, kept whole when the loop bench opens ota_out from gate
 

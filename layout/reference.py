@@ -18,9 +18,9 @@ SEGMENT = {"w": "1u", "l": "32.55u", "b": "0"}
 # free places in either array become shorted dummies.
 DEVICES = [
     # mirror row, branches and output in common centroid
-    ("Xpa", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
-    ("Xpb", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (2, 6, 9, 10, 13))),
-    ("Xpout", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (3, 4, 7, 12, 14))),
+    ("Xpa", "pmosHV", {"w": "12.25u", "l": "12.25u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
+    ("Xpb", "pmosHV", {"w": "12.25u", "l": "12.25u", "ng": "5"}, ("mirror", (2, 6, 9, 10, 13))),
+    ("Xpout", "pmosHV", {"w": "12.25u", "l": "12.25u", "ng": "5"}, ("mirror", (3, 4, 7, 12, 14))),
     ("Xpload", "pmosHV", {"w": "8u", "l": "5u", "ng": "8"}, ("mirror", (0, 16, 17, 18, 19, 20, 21, 22))),
     ("Xptail", "pmosHV", {"w": "4u", "l": "5u", "ng": "4"}, ("mirror", (23, 24, 25, 26))),
 
