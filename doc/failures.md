@@ -247,4 +247,20 @@ A first cut with 32.6 um segments left the loop bench at slow without an operati
 
 ## Current spread over 1% after the drift re-centring (open)
 
-On the re-centred reference the trip bench's 40 seeds at typ gave a code-10 spread of 1.035% sigma/mean against the 1% row, and 0.943% before (`signoff sim signoff/gopstimbias.toml trip --corner typ --samples 40 --at code=10`, reference extracted). The resistor shares hardly moved (0.075 and 0.059%). The cause is the PTAT share itself: the current's sensitivity to any error on dVBE, from the HBT area, the OTA offset or the branch sources, is the PTAT share over dVBE, and flat drift needs that share at about 0.43 instead of 0.37. A larger OTA pair and loads at unchanged W/L were tried in a scratch deck, but its operating points left the running state in many seeds, so the result says nothing yet. The row stays missed until the OTA or HBT term is made smaller.
+On the re-centred reference the trip bench's 40 seeds at typ gave a code-10 spread of 1.035% sigma/mean against the 1% row, and 0.943% before (`signoff sim signoff/gopstimbias.toml trip --corner typ --samples 40 --at code=10`, reference extracted). The resistor shares hardly moved (0.075 and 0.059%). The cause is the PTAT share itself: the current's sensitivity to any error on dVBE, from the HBT area, the OTA offset or the branch sources, is the PTAT share over dVBE, and flat drift needs that share at about 0.43 instead of 0.37. A larger OTA pair and loads at unchanged W/L were tried in a scratch deck, but its operating points left the running state in many seeds, so the result says nothing yet. The row stays missed until the OTA or HBT term is made smaller. Later: with larger branch sources and bias copies the same bench gave 0.909% (below, and doc/mismatch_budget.md).
+
+## Larger OTA loads cost the loop margin and the wake-up
+
+A first cut against the spread grew the OTA loads Xld1/Xld2 to 288 um2 and the input pair to 720 um2 at unchanged W/L, and the branch and output sources to 225 um2. The loop bench at typ gave 32.8 degrees (`signoff sim signoff/gopstimbias.toml loop --corner typ`, reference extracted), the reference bench's current from 40 to 50 us was 1.69 to 2.90 uA at the three corners because it had not yet settled, and the wake-up bench gave no figure. In schematic loop decks the loads alone took the margin from 64 to 41 degrees, since their gate area brings the mirror pole at mir down towards the 0.32 MHz crossover. A second compensation capacitor of 2.4 pF brought the margin back to 52 to 54 degrees, but the wake-up at typ went from 4.9 to 9.3 us, the supply-step recovery from 1.9 to 4.1 us, and the drift bench at typ lost operating points to a false state near 86 uA out (116.6%). The trip bench's nominal current still rang at 8 us, inside its reference window, and read 38.33 against 39.66 uA. The loads and the compensation capacitor stay as they were.
+
+## Loop-node area slows the wake-up
+
+The trip bench averages the current from 6.5 to 11.5 us after pd falls, and on the earlier sizes its nominal run had settled by 6 us. On the extracted reference with the old pair, sources of 150 um2 left 39.54 uA at 8 us against 39.66 uA settled. A pair of 819 um2 with the same sources left 41.25 uA at 8 us and a window mean 0.4% high, since every gate added to the branch nodes, the gate line or the mirror node lengthens the start-up overshoot that the loop must recover. A pair of 500 um2 with those sources left 39.38 uA at 8 us and a window mean of 39.63 uA, and its 40 trip seeds at typ gave 0.769% sigma/mean, but it failed the drift bench (below).
+
+## Loop bench operating point lost for some sizes
+
+The loop bench's operating point failed at slow with the pair at w=60u l=12u, and at typ with sources of 150 um2 and the pair at w=64u l=12.8u. Gmin and source stepping failed, and the transient fallback landed near 18 uA with no phase margin. The same extracted netlists with the pair at 11.8, 11.9, 12.4 or 12.8 um converged, so like the 32.6 um segment this belongs to the value and not to the circuit. The sizes in the design converge at all three corners.
+
+## Drift bench lost its cold points with the larger pair
+
+With sources of 150 um2, the pair at 500 um2 and the bias copies at L = 36 um, the drift bench at fast gave 14.3% (`signoff sim signoff/gopstimbias.toml drift --corner fast`, reference extracted) and at typ 1.12%. Printing every point showed the cause: at -20 C the points that took the transient fallback read 42.94 and 37.62 uA at fast against 43.92 uA at 27 C, and 40.10 and 39.35 uA at typ against 39.66 uA, while every other point lay within 0.5%. The same frozen netlist at fast with the bias of the last commit still lost a -20 C point (26.6 uA), and with the pair at 9.6 or 10.4 um long it lost others, so the fallback stops short of the running state whenever the wake-up is slower, whichever point it is. With the pair back at 320 um2 and the sources kept, every -20 and -5 C point at fast lay within 0.05% of the 27 C current. The pair stays at 320 um2.
