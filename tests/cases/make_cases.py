@@ -290,6 +290,53 @@ def therapy(name, anodic_ua, cathodic_ua):
     write(name, {"time": data[:, 0], "i_load_ua": data[:, 1], "flag_out": data[:, 2], "ready": data[:, 3]})
 
 
+# VDDA collapse and return
+
+SETTLED = 40e-6
+
+
+def triangle(time, centre, half_width, height):
+    return height * np.clip(1 - np.abs(time - centre) / half_width, 0, None)
+
+
+def vdda_return(name, early, late):
+    # VDDA 3.3 V falls to 0 V from 20 to 30 us and returns from 50 to 60 us.
+    # The 40 uA current has a 40 uA spike on the fall, falls to zero by 25 us,
+    # rises again from 57 to 57.5 us, then overshoots in two triangles, the
+    # early one at 58 us of half-width 0.2 us while the supply still rises and
+    # the late one at 60.5 us of half-width 0.4 us once it is back.
+    coarse = np.linspace(0, 70e-6, 701)
+    fine = np.linspace(57e-6, 62e-6, 1001)
+    knots = np.array([20.5, 21, 21.5, 22, 25, 57, 57.5, 57.8, 58, 58.2, 60.1, 60.5, 60.9]) * 1e-6
+    time = np.unique(np.concatenate((coarse, fine, knots)))
+
+    vdda = 3.3 * np.clip(time / 1e-6, 0, 1)
+    vdda -= 3.3 * np.clip((time - 20e-6) / 10e-6, 0, 1)
+    vdda += 3.3 * np.clip((time - 50e-6) / 10e-6, 0, 1)
+
+    current = SETTLED * np.interp(time, [0, 22e-6, 25e-6, 57e-6, 57.5e-6], [1, 1, 0, 0, 1])
+    current += triangle(time, 21e-6, 0.5e-6, SETTLED)
+    current += triangle(time, 58e-6, 0.2e-6, early * SETTLED)
+    current += triangle(time, 60.5e-6, 0.4e-6, late * SETTLED)
+
+    # gate drive up by 80 mV and the mirror gate up by 180 mV at the early overshoot
+    vbp = vdda - 1.0 - triangle(time, 58e-6, 0.2e-6, 0.08)
+    iref = 1.25 - 0.9 * np.interp(time, [0, 25e-6, 30e-6, 57e-6, 57.5e-6], [0, 0, 1, 1, 0])
+    iref += triangle(time, 58e-6, 0.2e-6, 0.18)
+    write(name, {"time": time, "vdda": vdda, "iload": current, "vbp": vbp, "iref": iref})
+
+
+def vdda_return_damaged(source):
+    # the record cut off in the middle of a line, and one with a bad number
+    with open(os.path.join(HERE, source)) as handle:
+        lines = handle.read().splitlines()
+    with open(os.path.join(HERE, "vdda_return_truncated.dat"), "w") as handle:
+        handle.write("\n".join(lines[:900] + [lines[900][:30]]) + "\n")
+    lines[1200] = lines[1200].replace("e-0", "e-0S", 1)
+    with open(os.path.join(HERE, "vdda_return_garbled.dat"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     wakeup()
     startup("startup_fast.dat", 1e-6)
@@ -312,3 +359,6 @@ if __name__ == "__main__":
     therapy("therapy_anodic_high.txt", 40.0, 39.6)
     therapy("therapy_cathodic_high.txt", 39.6, 40.0)
     truncate("therapy_anodic_high.txt", "therapy_truncated.txt", 16)
+    vdda_return("vdda_return_early_worse.dat", 0.7, 0.3)
+    vdda_return("vdda_return_late_worse.dat", 0.3, 0.7)
+    vdda_return_damaged("vdda_return_early_worse.dat")
