@@ -3,18 +3,15 @@
 .subckt reference vdda vss pd pd_b iref ota_out gate
 
 * branch, output and OTA current sources, 1 uA per w=1u l=5u unit or its scaled copy
-* The branch and output sources are 150 um2 each at the unit's W/L, since their mismatch
-* moves the output current one for one. Larger ones slowed the wake-up, since the start-up
-* overshoot recovers through the gate line.
-Xpa   va      gate vdda vdda sg13_hv_pmos w=12.25u l=12.25u ng=5
-Xpb   vb      gate vdda vdda sg13_hv_pmos w=12.25u l=12.25u ng=5
-Xpout iref    gate vdda vdda sg13_hv_pmos w=12.25u l=12.25u ng=5
+* The branch and output sources are 100 um2 each at the unit's W/L, since their mismatch
+* moves the output current one for one.
+Xpa   va      gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
+Xpb   vb      gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
+Xpout iref    gate vdda vdda sg13_hv_pmos w=10u l=10u ng=5
 Xptail tail   gate vdda vdda sg13_hv_pmos w=4u l=5u ng=4  ; 4 uA, keeps the loop fast with the larger pair and loads
 Xpload ota_out ota_out vdda vdda sg13_hv_pmos w=8u l=5u ng=8  ; output diode, kept whole when the loop bench opens ota_out from gate
 
-* Both R2 are 26 segments and R1 is 3, all of one 8.4 kOhm rppd segment. The 3:26 ratio
-* sets the PTAT share that keeps the current flat from -20 to 85 C, and the segment length
-* sets the current near 5 uA.
+* Both R2 are 20 segments and R1 is 3, all of one 9.8 kOhm rppd segment.
 * Self-heating is off in the HBTs, since they dissipate about 1 uW and the
 * thermal node stalls DC sweeps.
 
@@ -37,32 +34,26 @@ Xqa12 va va vss vss npn13G2 selft=0
 Xqa13 va va vss vss npn13G2 selft=0
 Xqa14 va va vss vss npn13G2 selft=0
 Xqa15 va va vss vss npn13G2 selft=0
-Xr2a0 va r2a_1 vss rppd w=1u l=32.55u b=0
-Xr2a1 r2a_1 r2a_2 vss rppd w=1u l=32.55u b=0
-Xr2a2 r2a_2 r2a_3 vss rppd w=1u l=32.55u b=0
-Xr2a3 r2a_3 r2a_4 vss rppd w=1u l=32.55u b=0
-Xr2a4 r2a_4 r2a_5 vss rppd w=1u l=32.55u b=0
-Xr2a5 r2a_5 r2a_6 vss rppd w=1u l=32.55u b=0
-Xr2a6 r2a_6 r2a_7 vss rppd w=1u l=32.55u b=0
-Xr2a7 r2a_7 r2a_8 vss rppd w=1u l=32.55u b=0
-Xr2a8 r2a_8 r2a_9 vss rppd w=1u l=32.55u b=0
-Xr2a9 r2a_9 r2a_10 vss rppd w=1u l=32.55u b=0
-Xr2a10 r2a_10 r2a_11 vss rppd w=1u l=32.55u b=0
-Xr2a11 r2a_11 r2a_12 vss rppd w=1u l=32.55u b=0
-Xr2a12 r2a_12 r2a_13 vss rppd w=1u l=32.55u b=0
-Xr2a13 r2a_13 r2a_14 vss rppd w=1u l=32.55u b=0
-Xr2a14 r2a_14 r2a_15 vss rppd w=1u l=32.55u b=0
-Xr2a15 r2a_15 r2a_16 vss rppd w=1u l=32.55u b=0
-Xr2a16 r2a_16 r2a_17 vss rppd w=1u l=32.55u b=0
-Xr2a17 r2a_17 r2a_18 vss rppd w=1u l=32.55u b=0
-Xr2a18 r2a_18 r2a_19 vss rppd w=1u l=32.55u b=0
-Xr2a19 r2a_19 r2a_20 vss rppd w=1u l=32.55u b=0
-Xr2a20 r2a_20 r2a_21 vss rppd w=1u l=32.55u b=0
-Xr2a21 r2a_21 r2a_22 vss rppd w=1u l=32.55u b=0
-Xr2a22 r2a_22 r2a_23 vss rppd w=1u l=32.55u b=0
-Xr2a23 r2a_23 r2a_24 vss rppd w=1u l=32.55u b=0
-Xr2a24 r2a_24 r2a_25 vss rppd w=1u l=32.55u b=0
-Xr2a25 r2a_25 vss vss rppd w=1u l=32.55u b=0
+Xr2a0 va r2a_1 vss rppd w=1u l=37.6u b=0
+Xr2a1 r2a_1 r2a_2 vss rppd w=1u l=37.6u b=0
+Xr2a2 r2a_2 r2a_3 vss rppd w=1u l=37.6u b=0
+Xr2a3 r2a_3 r2a_4 vss rppd w=1u l=37.6u b=0
+Xr2a4 r2a_4 r2a_5 vss rppd w=1u l=37.6u b=0
+Xr2a5 r2a_5 r2a_6 vss rppd w=1u l=37.6u b=0
+Xr2a6 r2a_6 r2a_7 vss rppd w=1u l=37.6u b=0
+Xr2a7 r2a_7 r2a_8 vss rppd w=1u l=37.6u b=0
+Xr2a8 r2a_8 r2a_9 vss rppd w=1u l=37.6u b=0
+Xr2a9 r2a_9 r2a_10 vss rppd w=1u l=37.6u b=0
+Xr2a10 r2a_10 r2a_11 vss rppd w=1u l=37.6u b=0
+Xr2a11 r2a_11 r2a_12 vss rppd w=1u l=37.6u b=0
+Xr2a12 r2a_12 r2a_13 vss rppd w=1u l=37.6u b=0
+Xr2a13 r2a_13 r2a_14 vss rppd w=1u l=37.6u b=0
+Xr2a14 r2a_14 r2a_15 vss rppd w=1u l=37.6u b=0
+Xr2a15 r2a_15 r2a_16 vss rppd w=1u l=37.6u b=0
+Xr2a16 r2a_16 r2a_17 vss rppd w=1u l=37.6u b=0
+Xr2a17 r2a_17 r2a_18 vss rppd w=1u l=37.6u b=0
+Xr2a18 r2a_18 r2a_19 vss rppd w=1u l=37.6u b=0
+Xr2a19 r2a_19 vss vss rppd w=1u l=37.6u b=0
 
 * branch node capacitors
 * With only wiring on the branch nodes, the area-1 HBT stopped the solver at the minimum step
@@ -71,9 +62,9 @@ Xcva va vss cap_cmim w=8u l=8u  ; about 100 fF, branch pole stays above 100 MHz
 Xcvb vb vss cap_cmim w=8u l=8u
 
 * area-8 branch, 128 unit devices
-Xr10 vb r1_1 vss rppd w=1u l=32.55u b=0
-Xr11 r1_1 r1_2 vss rppd w=1u l=32.55u b=0
-Xr12 r1_2 vx vss rppd w=1u l=32.55u b=0
+Xr10 vb r1_1 vss rppd w=1u l=37.6u b=0
+Xr11 r1_1 r1_2 vss rppd w=1u l=37.6u b=0
+Xr12 r1_2 vx vss rppd w=1u l=37.6u b=0
 Xqb0 vx vx vss vss npn13G2 selft=0
 Xqb1 vx vx vss vss npn13G2 selft=0
 Xqb2 vx vx vss vss npn13G2 selft=0
@@ -202,32 +193,26 @@ Xqb124 vx vx vss vss npn13G2 selft=0
 Xqb125 vx vx vss vss npn13G2 selft=0
 Xqb126 vx vx vss vss npn13G2 selft=0
 Xqb127 vx vx vss vss npn13G2 selft=0
-Xr2b0 vb r2b_1 vss rppd w=1u l=32.55u b=0
-Xr2b1 r2b_1 r2b_2 vss rppd w=1u l=32.55u b=0
-Xr2b2 r2b_2 r2b_3 vss rppd w=1u l=32.55u b=0
-Xr2b3 r2b_3 r2b_4 vss rppd w=1u l=32.55u b=0
-Xr2b4 r2b_4 r2b_5 vss rppd w=1u l=32.55u b=0
-Xr2b5 r2b_5 r2b_6 vss rppd w=1u l=32.55u b=0
-Xr2b6 r2b_6 r2b_7 vss rppd w=1u l=32.55u b=0
-Xr2b7 r2b_7 r2b_8 vss rppd w=1u l=32.55u b=0
-Xr2b8 r2b_8 r2b_9 vss rppd w=1u l=32.55u b=0
-Xr2b9 r2b_9 r2b_10 vss rppd w=1u l=32.55u b=0
-Xr2b10 r2b_10 r2b_11 vss rppd w=1u l=32.55u b=0
-Xr2b11 r2b_11 r2b_12 vss rppd w=1u l=32.55u b=0
-Xr2b12 r2b_12 r2b_13 vss rppd w=1u l=32.55u b=0
-Xr2b13 r2b_13 r2b_14 vss rppd w=1u l=32.55u b=0
-Xr2b14 r2b_14 r2b_15 vss rppd w=1u l=32.55u b=0
-Xr2b15 r2b_15 r2b_16 vss rppd w=1u l=32.55u b=0
-Xr2b16 r2b_16 r2b_17 vss rppd w=1u l=32.55u b=0
-Xr2b17 r2b_17 r2b_18 vss rppd w=1u l=32.55u b=0
-Xr2b18 r2b_18 r2b_19 vss rppd w=1u l=32.55u b=0
-Xr2b19 r2b_19 r2b_20 vss rppd w=1u l=32.55u b=0
-Xr2b20 r2b_20 r2b_21 vss rppd w=1u l=32.55u b=0
-Xr2b21 r2b_21 r2b_22 vss rppd w=1u l=32.55u b=0
-Xr2b22 r2b_22 r2b_23 vss rppd w=1u l=32.55u b=0
-Xr2b23 r2b_23 r2b_24 vss rppd w=1u l=32.55u b=0
-Xr2b24 r2b_24 r2b_25 vss rppd w=1u l=32.55u b=0
-Xr2b25 r2b_25 vss vss rppd w=1u l=32.55u b=0
+Xr2b0 vb r2b_1 vss rppd w=1u l=37.6u b=0
+Xr2b1 r2b_1 r2b_2 vss rppd w=1u l=37.6u b=0
+Xr2b2 r2b_2 r2b_3 vss rppd w=1u l=37.6u b=0
+Xr2b3 r2b_3 r2b_4 vss rppd w=1u l=37.6u b=0
+Xr2b4 r2b_4 r2b_5 vss rppd w=1u l=37.6u b=0
+Xr2b5 r2b_5 r2b_6 vss rppd w=1u l=37.6u b=0
+Xr2b6 r2b_6 r2b_7 vss rppd w=1u l=37.6u b=0
+Xr2b7 r2b_7 r2b_8 vss rppd w=1u l=37.6u b=0
+Xr2b8 r2b_8 r2b_9 vss rppd w=1u l=37.6u b=0
+Xr2b9 r2b_9 r2b_10 vss rppd w=1u l=37.6u b=0
+Xr2b10 r2b_10 r2b_11 vss rppd w=1u l=37.6u b=0
+Xr2b11 r2b_11 r2b_12 vss rppd w=1u l=37.6u b=0
+Xr2b12 r2b_12 r2b_13 vss rppd w=1u l=37.6u b=0
+Xr2b13 r2b_13 r2b_14 vss rppd w=1u l=37.6u b=0
+Xr2b14 r2b_14 r2b_15 vss rppd w=1u l=37.6u b=0
+Xr2b15 r2b_15 r2b_16 vss rppd w=1u l=37.6u b=0
+Xr2b16 r2b_16 r2b_17 vss rppd w=1u l=37.6u b=0
+Xr2b17 r2b_17 r2b_18 vss rppd w=1u l=37.6u b=0
+Xr2b18 r2b_18 r2b_19 vss rppd w=1u l=37.6u b=0
+Xr2b19 r2b_19 vss vss rppd w=1u l=37.6u b=0
 
 * OTA first stage
 Xin1 mir va tail vdda sg13_hv_pmos w=40u l=8u ng=4  ; 320 um2, offset enters dVBE directly

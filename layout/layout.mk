@@ -12,13 +12,12 @@ layout: build/gds/reference.gds build/pex/reference.spice
 build/gds/reference.gds: layout/reference.py ip/reference.spice
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/reference.py
 
-# The simulated netlist gets the HBTs' selft=0 back from the schematic, since Magic's loses it,
-# and leaves out the dummies with every terminal on one net.
+# Magic's netlist loses the HBTs' selft=0, so the simulated one gets it back from the schematic.
 # The empty netlist makes signoff extract with Magic instead of reading the file made here.
-build/pex/reference.spice: build/gds/reference.gds ip/reference.spice layout/netlist_fixup.py
+build/pex/reference.spice: build/gds/reference.gds ip/reference.spice layout/hbt_parameters.py
 	$(SIGNOFF) extract signoff/reference.toml reference -D netlist= -j 1
 	mkdir -p build/pex
-	$(PYTHON) layout/netlist_fixup.py ip/reference.spice build/extracted/reference.spice $@
+	$(PYTHON) layout/hbt_parameters.py ip/reference.spice build/extracted/reference.spice $@
 
 layout-png: doc/reference_layout.png
 

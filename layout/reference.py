@@ -9,7 +9,7 @@ SCHEMATIC = "ip/reference.spice"
 OUTPUT = "build/gds/reference.gds"
 TOP = "reference"
 
-SEGMENT = {"w": "1u", "l": "32.55u", "b": "0"}
+SEGMENT = {"w": "1u", "l": "37.6u", "b": "0"}
 
 # Each row is one schematic device: name, PCell, parameters, position.
 # A MOS position is (row, order); a tuple of orders splits the device into
@@ -18,9 +18,9 @@ SEGMENT = {"w": "1u", "l": "32.55u", "b": "0"}
 # free places in either array become shorted dummies.
 DEVICES = [
     # mirror row, branches and output in common centroid
-    ("Xpa", "pmosHV", {"w": "12.25u", "l": "12.25u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
-    ("Xpb", "pmosHV", {"w": "12.25u", "l": "12.25u", "ng": "5"}, ("mirror", (2, 6, 9, 10, 13))),
-    ("Xpout", "pmosHV", {"w": "12.25u", "l": "12.25u", "ng": "5"}, ("mirror", (3, 4, 7, 12, 14))),
+    ("Xpa", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (1, 5, 8, 11, 15))),
+    ("Xpb", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (2, 6, 9, 10, 13))),
+    ("Xpout", "pmosHV", {"w": "10u", "l": "10u", "ng": "5"}, ("mirror", (3, 4, 7, 12, 14))),
     ("Xpload", "pmosHV", {"w": "8u", "l": "5u", "ng": "8"}, ("mirror", (0, 16, 17, 18, 19, 20, 21, 22))),
     ("Xptail", "pmosHV", {"w": "4u", "l": "5u", "ng": "4"}, ("mirror", (23, 24, 25, 26))),
 
@@ -69,10 +69,10 @@ DEVICES += [(f"Xqdet{k}", "npn13G2", {}, ("hbt", place)) for k, place in enumera
 
 # resistors: R1 on the row's centre, the two R2 strings in pairs mirrored about it,
 # two dummies at each end
-R1_SLOTS = (25, 29, 33)
-LEFT = [slot for slot in range(2, 29) if slot not in R1_SLOTS]
-R2A_SLOTS = sorted([slot for k, slot in enumerate(LEFT) if k % 4 in (0, 3)] + [58 - slot for k, slot in enumerate(LEFT) if k % 4 in (0, 3)])
-R2B_SLOTS = sorted([slot for k, slot in enumerate(LEFT) if k % 4 in (1, 2)] + [58 - slot for k, slot in enumerate(LEFT) if k % 4 in (1, 2)])
+R1_SLOTS = (19, 23, 27)
+LEFT = [slot for slot in range(2, 23) if slot not in R1_SLOTS]
+R2A_SLOTS = sorted([slot for k, slot in enumerate(LEFT) if k % 4 in (0, 3)] + [46 - slot for k, slot in enumerate(LEFT) if k % 4 in (0, 3)])
+R2B_SLOTS = sorted([slot for k, slot in enumerate(LEFT) if k % 4 in (1, 2)] + [46 - slot for k, slot in enumerate(LEFT) if k % 4 in (1, 2)])
 DEVICES += [(f"Xr2a{k}", "rppd", SEGMENT, ("resistors", slot)) for k, slot in enumerate(R2A_SLOTS)]
 DEVICES += [(f"Xr2b{k}", "rppd", SEGMENT, ("resistors", slot)) for k, slot in enumerate(R2B_SLOTS)]
 DEVICES += [(f"Xr1{k}", "rppd", SEGMENT, ("resistors", slot)) for k, slot in enumerate(R1_SLOTS)]
@@ -81,7 +81,7 @@ DEVICES += [(f"Xr1{k}", "rppd", SEGMENT, ("resistors", slot)) for k, slot in enu
 # above it, and nets that reach several bands meet on trunks at the right.
 FLOORPLAN = [["resistors"], ["hbt", "caps"], ["nmos"], ["mirror"], ["pair", "startcaps"], ["hold"]]
 HBT_ARRAY = 14
-RESISTOR_SLOTS = 59
+RESISTOR_SLOTS = 47
 
 MODELS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "npn13g2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim"}
 COMPARED = {"pmosHV": ("w", "l", "ng"), "nmosHV": ("w", "l", "ng"), "rppd": ("w", "l", "b"), "cmim": ("w", "l"), "npn13G2": ()}

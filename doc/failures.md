@@ -76,7 +76,7 @@ These came up while drawing the reference (kit DRC and signoff's LVS).
 - NW.e1 and TM1.a. The well margin is 1 um and the capacitor's top-plate tab is 2 um wide and flush with the plate.
 - The reference bench read 0 uA, because a `meas` named iref shadowed the node. The measures were renamed.
 - The first resistor interleave put the R2 centroids off the centre. The script refuses any string whose centroid is off it.
-- Magic's extraction drops the HBTs' selft=0. `make layout` puts the schematic's HBT parameters back (layout/netlist_fixup.py).
+- Magic's extraction drops the HBTs' selft=0. `make layout` puts the schematic's HBT parameters back (layout/hbt_parameters.py).
 
 ## Macro bench lost to a time reversal in d_cosim
 
