@@ -428,4 +428,73 @@ netlists. The rows carry the plan's numbers 15 to 21 in their text.
      - medium
      - The guard's bench is clock-free with a 2 us step (about 30 s a
        corner), and the stuck request with the clock runs on the model.
-     - the README's CI record.
+     - doc/ci_cost.md.
+
+Bench cost and drift margin
+---------------------------
+
+The yield and safety work was read again with its CI record and the runs
+outside the project. The rows carry the plan's numbers 22 to 25 in their text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - (22) CI past its CPU budget before the core is drawn and four sites
+       are added: 122.2 CPU-minutes on an idle machine for 2dcb9dc, about
+       half of it the trip bench's 83 runs.
+     - medium
+     - One wake-up serves the code-10 and code-0 searches, so the trip bench
+       runs 43 times in place of 83. A combined run costs 1.8 times a
+       one-search run, since the twelve comparator cycles take 63% of its
+       solver iterations and the wake-up only 10%, so the bench saves about
+       a tenth. Trapezoidal integration (18% fewer iterations) and the
+       extracted reference without its dummies (20% off the drift bench) were
+       measured and not taken (doc/ci_cost.md). Not met.
+     - doc/ci_cost.md, the bench-by-bench table from clean-clone runs of
+       2dcb9dc and 87f863d; the item ci-cpu-budget in signoff/pending.
+   * - 34
+     - (23) The 16:128 redesign spent the drift margin on R2: current_drift
+       2.69, 2.70 and 2.79% at typ, slow and fast against 5%.
+     - medium
+     - R2 strings of 26 segments of 32.55 um raise the PTAT share from 0.37
+       to 0.43 and gave 0.45 to 0.50% at every corner (branch
+       work/reference). The same share raises the current's sensitivity to
+       dVBE errors. With branch and output sources of 150 um2 and an
+       eight-unit VBP diode, two draws of the 40 seeds gave 0.909% and
+       1.010% against the 1% row, so its true spread is about 0.95% and the
+       row would pass or fail with the draw. Larger OTA devices cost the
+       loop margin and the wake-up (doc/failures.md). The design keeps the
+       signed-off mix until the HBT or OTA term is smaller. Not met.
+     - row ``current_drift``; item drift-margin in signoff/pending.
+   * - 35
+     - (24) Current surge when VDDA returns with a phase held. VDDA falls
+       to 0 V in 10 us during phase A at code 10 into 20 kOhm, stays there
+       20 us and returns in 10 us.
+     - low
+     - Recorded. ``make vdda-return`` (benches/vdda_return.sp,
+       measure/vdda_return.py) on the design of 2dcb9dc gives a peak of
+       68.4 uA at typ, slow and fast, 1.71, 1.84 and 1.59 times the settled
+       current, 11.7, 11.9 and 11.8 pC more than the phase would carry, and
+       a return within 2% 0.27, 1.16 and 0.76 us after VDDA is back. The
+       peak comes while VDDA is still rising, and VDDA less VBP rises by
+       107 to 113 mV over its settled value. No change here brings the peak
+       below 1.2 times the current. The gate-line hold of the drawn core is
+       the next candidate.
+     - ``make vdda-return`` outside CI; no row.
+   * - 36
+     - (25) The records outgrew their readers: README.md 19.8 k characters
+       with the CI history, doc/failures.md 43 k characters of
+       investigations.
+     - low
+     - The README keeps the IP, its diagram, its results and how to run it.
+       The CI history, the cost by bench and the solver trials are in
+       doc/ci_cost.md, the design notes in the datasheet, and each failure
+       is a short note with its run, cause and fix.
+     - read at the next review.

@@ -21,6 +21,16 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
                           clk, rst_n, enable, phase requests, code_in  --> ready, flag_out
 ```
 
+## Design notes
+
+The reference is a Banba summing reference. Each branch carries dVBE/R1 + VBE/R2 on npn13G2 unit devices, 16 in the area-1 branch and 128 in the area-8 branch, a ratio of 8, since the kit gives every instance its own emitter-area error whatever its size. R1 is 3 and each R2 20 segments of one rppd unit (w=1u l=37.6u, about 9.8 kOhm). That mix leaves about 37% of the current in the PTAT part, a little short of the 43% that a flat current needs, so the code-10 current falls by about 4.5% from -20 to 85 C and current_drift reads up to 2.8% against its 5% limit. A re-centred mix (26-segment R2 strings of 32.55 um) gave 0.45 to 0.50% but is not in the design, since the larger PTAT share also raises the current's spread over mismatch to the edge of its 1% row (doc/design_review.rst, row 34).
+
+The reference's OTA is a two-stage OTA whose 3 pF compensation capacitor runs from the first-stage output to ground, with the dominant pole there. A Miller capacitor between that ground-referred node and the gate line, which follows VDDA, carried every VDDA step into the loop and moved the load current by 41% for a 300 mV step, while the supply generator steps VDDA in normal operation (doc/design_review.rst, faults 12 and 19).
+
+The adaptor's comparator is a double-tail dynamic comparator. A PMOS pair of 200 um2 a device integrates onto two nodes reset to ground, and these drive NMOS feet under a latch precharged to VDDA. A NAND of the latch outputs cuts the pair's tail once it has decided, so neither the pair nor the latch draws static current and the kick on the inputs stays common-mode. The sense and replica inputs see matched 50 kOhm and 2 pF.
+
+The reference is drawn by layout/reference.py, 273 by 251 um. The 144 branch HBTs sit in one 14 by 14 array with shorted dummies in its free places and the detector's 16 units beside it. The three resistor strings are interleaved in one row of 47 unit segments with their centroids together and two dummies at each end, and the OTA pair, the branch and output sources (100 um2 each) and the first-stage loads are in common centroid. Every bench of the macro simulates the netlist that Magic extracts from it (capacitance only), with the schematic's selft=0 put back on the HBTs (layout/hbt_parameters.py). Antenna and density rules are not run on it.
+
 ## Pins
 
 | pin | direction | domain | function |
@@ -50,7 +60,7 @@ The current comes from a summing reference (dVBE/R plus VBE/R on npn13G2 and rpp
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 918d7dd on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere. Rows that name `make curves` come from its run on commit 4977649.
+Every figure below comes from the CI run of commit 87f863d on a clean clone (`.ci/run`, which runs `signoff run signoff/gopstimbias.toml` and `signoff run signoff/reference.toml`), unless its row names another run. The source is the transistor netlist with the reference core extracted from its layout (capacitance only) and every other block as its schematic with estimated wire loads, written "extracted reference" below, except where the row says model or logic. Minimum and maximum are taken over the corners typ (tt, 3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.8 V, -20 C) and fast (ff with bcs, 3.6 V, 85 C), and over the mismatch seeds where the row names them, and typ is the typical corner's figure. No trim is applied anywhere. Rows that name `make curves` come from its run on commit 4977649.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -63,11 +73,11 @@ Every figure below comes from the CI run of commit 918d7dd on a clean clone (`.c
 | wake-up | pd release to within 2% of final | 4.74 | 4.88 | 5.51 | us | at most 25 | wakeup bench, extracted reference |
 | start-up, 1 us VDDA ramp | from VDDA at 2.8 V | 4.21 | 4.31 | 4.88 | us | at most 25 | startup bench, extracted reference |
 | start-up, 1 ms VDDA ramp | from VDDA at 2.8 V | 0 | 0 | 0 | us | at most 25 | startup bench, extracted reference |
-| adaptor trip | code 10, share of the delivered current, mismatch off | 90.875 | 90.875 | 90.879 | % | 85 to 97 | trip bench, extracted reference |
-| adaptor trip, 40 seeds | code 10, typ, sigma 0.44% | 90.12 | | 92.12 | % | 85 to 97 | trip bench, extracted reference |
-| adaptor trip, 40 seeds | code 0, typ, sigma 0.69% | 89.63 | | 92.87 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
-| current before the trip search, 40 seeds | code 10, typ, sigma/mean 0.94% | 39.16 | | 40.60 | uA | 34 to 46, sigma/mean at most 1% | trip bench, extracted reference |
-| trip against the inputs' DC crossing | code 10, mismatch off | 0.032 | 0.032 | 0.049 | % | at most 1 | trip bench, extracted reference |
+| adaptor trip | code 10, share of the delivered current, mismatch off | 90.875 | 90.878 | 90.878 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 10, typ, sigma 0.43% | 90.12 | | 92.12 | % | 85 to 97 | trip bench, extracted reference |
+| adaptor trip, 40 seeds | code 0, typ, sigma 0.69%, the same runs after a code change between phases | 89.62 | | 92.88 | % | 85 to 97, sigma at most 1.4 | trip bench, extracted reference |
+| current before the trip search, 40 seeds | code 10, typ, sigma/mean 0.94% | 39.16 | | 40.59 | uA | 34 to 46, sigma/mean at most 1% | trip bench, extracted reference |
+| trip against the inputs' DC crossing | code 10, mismatch off | 0.037 | 0.037 | 0.046 | % | at most 1 | trip bench, extracted reference |
 | phase current error | one 50 us biphasic pulse, against 40 uA | 0.041 | 0.041 | 7.77 | % | at most 15 | macro bench with the sequencer, extracted reference |
 | charge balance | anodic against cathodic phase | 0.00015 | 0.00023 | 0.00066 | % | at most 1 (stretch) | macro bench, extracted reference |
 | flag pulses in a phase | | 0 | 0 | 0 | | 0 | macro bench, extracted reference |
@@ -168,9 +178,10 @@ The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at 
 ## Not verified
 
 - Noise. ngspice has no periodic noise analysis, its devices are silent in transient, and no .noise estimate of the clocked comparator was made.
-- Mismatch at the slow and fast corners in CI. CI runs the 40 seeds at typ only. `make yield` ran the output and trip benches over 40 seeds at slow and fast outside CI (doc/yield.md): every seed that completed lies inside 34 to 46 uA and 85 to 97%, with a current spread of 0.90% at slow and 1.02% at fast, and 3 of the 40 trip runs at fast stopped in the solver.
+- Mismatch at the slow and fast corners in CI. CI runs the 40 seeds at typ only. `make yield` on 8db827f ran the output and trip benches over 40 seeds at slow and fast outside CI (doc/yield.md): every run completed, every seed lies inside 34 to 46 uA and 85 to 97%, and the current spread is 0.90% at slow and 1.02% at fast. It ran the one-search trip bench, so it has no code-0 trip at slow and fast, and it was not run again with the bench that searches both codes.
 - The model's compliance knee and output conductance against a DC sweep. They come from a 30 us ramp of the load voltage, whose charging current biases them: a 10 us ramp gave 3.8e-5/V and 0.365 V against 2.3e-5/V and 0.325 V at typ, and the compliance bench's droop implies about 1.3e-5/V.
 - The trip bench at the crossings of process, passives, supply and temperature (doc/crossings.md ran every other short bench there, with the first comparator).
+- The VDDA collapse and return with a phase held is recorded but not bounded: the current peaks at 1.6 to 1.8 times its value on the way up (`make vdda-return`, doc/design_review.rst row 35).
 - A supply step from the flagged state, with the array out of compliance.
 - An enable pulse shorter than one clock period, and a direct A-to-B handover on the transistors.
 - Antenna and density rules of the reference layout, and any layout of the other blocks, which are simulated as schematics with estimated wire loads.

@@ -184,21 +184,25 @@ Typ seeds 8 and 24 of a trip screen stopped at 0.34 us in the VDDA ramp. The sav
 
 The trip bench that searches code 10 and then code 0 in one run took 26,836 solver iterations and 92.2 CPU-seconds at typ, against 13,696 and 50.8 s for the one-search run of 2dcb9dc (`/usr/bin/time -v signoff sim signoff/gopstimbias.toml trip --corner typ --samples 0`, side by side). The wake-up that the second search no longer needs took only 2,760 iterations, while the phase end, code change and phase start between the searches take 3,100 and the twelve comparator cycles 16,900. Returning the load's series voltage while phase A is off saved 450.
 
-## Drift margin spent on R2
+## Drift margin spent on R2 (not merged)
 
-The 16:128 redesign cut R2 from 23 to 20 segments, and current_drift went from 0.34% to 2.69, 2.70 and 2.79% at typ, slow and fast (drift bench, extracted reference). The CTAT part had too large a share, and the current fell by 4.5% from -20 to 85 C. R2 is now 26 segments and every segment 32.55 um long in place of 37.6 um, which raises the PTAT share and keeps the current near 5 uA.
+The 16:128 redesign cut R2 from 23 to 20 segments, and current_drift went from 0.34% to 2.69, 2.70 and 2.79% at typ, slow and fast (drift bench, extracted reference). The CTAT part had too large a share, and the current fell by 4.5% from -20 to 85 C. On branch work/reference, R2 strings of 26 segments with every segment 32.55 um long raise the PTAT share and give 0.45 to 0.50%. The branch is not merged, for the spread below.
+
+## Current spread at its limit after the drift re-centring
+
+On the re-centred reference the trip bench's 40 seeds at typ gave a code-10 spread of 1.035% sigma/mean against 1% (0.943% before). Flat drift needs a PTAT share of about 0.43 in place of 0.37, and every error on dVBE (HBT area, OTA offset, branch sources) moves the current in proportion to that share. Branch and output sources of 150 um2, an eight-unit VBP diode and longer bias copies gave 0.909% on the extracted netlist with its dummies and 1.010% in the clean-clone CI run of fd3ad82, whose extracted reference had left out its dummies and so drew every seed afresh (seeds moved by up to 2.6%). Two draws put the true spread near 0.95%, too close to the row to land. The HBT term (about 0.58%) or the OTA term must come down first.
+
+## Bias copy node above VDDA at wake-up
+
+In the same CI run of fd3ad82 the stress bench at fast read 5.42 V |VDS| on the bias block's Xn2, whose drain node n2 between Xnc2 and Xn2 rose from 0 to 5.4 V during the wake-up and back within 0.2 us. The doubled VBP copy (Xnc2 w=64u, Xn2 w=96u l=36u) brought it, and the earlier copy keeps the stress figures at 3.71 to 3.74 V. It stays with the branch.
 
 ## Loop bench without an operating point at one segment length
 
-With 32.6 um segments the loop bench at slow found no operating point, every node at NaN. The same netlist with 32.4 to 32.8 um in other steps converged to 4.5 uA and 60 degrees, so the stop belongs to that one value. The segment is 32.55 um.
-
-## Current spread over 1% after the drift re-centring
-
-On the re-centred reference the trip bench's 40 seeds at typ gave a code-10 spread of 1.035% sigma/mean against 1% (0.943% before). Flat drift needs a PTAT share of about 0.43 in place of 0.37, and every error on dVBE (HBT area, OTA offset, branch sources) moves the current in proportion to that share. Branch and output sources of 150 um2, an eight-unit VBP diode and longer bias copies brought it to 0.909% (doc/mismatch_budget.md).
+With 32.6 um segments the loop bench at slow found no operating point, every node at NaN. The same netlist with 32.4 to 32.8 um in other steps converged to 4.5 uA and 60 degrees, so the stop belongs to that one value.
 
 ## Larger OTA loads cost the loop margin and the wake-up
 
-OTA loads of 288 um2 and a pair of 720 um2 at unchanged W/L took the loop to 32.8 degrees at typ (loop bench, extracted reference), since their gate area brings the mirror pole towards the 0.32 MHz crossover. A second 2.4 pF compensation capacitor gave 52 to 54 degrees, but the wake-up went from 4.9 to 9.3 us and the drift bench lost points to a false state. The loads, the pair and the compensation stay as they were.
+OTA loads of 288 um2 and a pair of 720 um2 at unchanged W/L took the loop to 32.8 degrees at typ (loop bench, re-centred reference), since their gate area brings the mirror pole towards the 0.32 MHz crossover. A second 2.4 pF compensation capacitor gave 52 to 54 degrees, but the wake-up went from 4.9 to 9.3 us and the drift bench lost points to a false state.
 
 ## Larger OTA pair lost the drift bench's cold points
 
@@ -206,4 +210,4 @@ With the pair at 500 um2 the 40 trip seeds gave 0.769%, but the drift bench read
 
 ## Loop bench operating point lost for some pair sizes
 
-The loop bench's operating point failed for pair lengths of 12 and 12.8 um at one corner each and converged at 11.8 to 12.4 um, so it belongs to the value. The design's sizes converge at all three corners.
+The loop bench's operating point failed for pair lengths of 12 and 12.8 um at one corner each and converged at 11.8 to 12.4 um, so it belongs to the value.
