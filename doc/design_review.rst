@@ -464,8 +464,8 @@ outside the project. The rows carry the plan's numbers 22 to 25 in their text.
        2.69, 2.70 and 2.79% at typ, slow and fast against 5%.
      - medium
      - R2 strings of 26 segments of 32.55 um raise the PTAT share from 0.37
-       to 0.43 and gave 0.45 to 0.50% at every corner (branch
-       work/reference). The same share raises the current's sensitivity to
+       to 0.43 and gave 0.45 to 0.50% at every corner, in a trial not
+       merged. The same share raises the current's sensitivity to
        dVBE errors. With branch and output sources of 150 um2 and an
        eight-unit VBP diode, two draws of the 40 seeds gave 0.909% and
        1.010% against the 1% row, so its true spread is about 0.95% and the

@@ -186,7 +186,7 @@ The trip bench that searches code 10 and then code 0 in one run took 26,836 solv
 
 ## Drift margin spent on R2 (not merged)
 
-The 16:128 redesign cut R2 from 23 to 20 segments, and current_drift went from 0.34% to 2.69, 2.70 and 2.79% at typ, slow and fast (drift bench, extracted reference). The CTAT part had too large a share, and the current fell by 4.5% from -20 to 85 C. On branch work/reference, R2 strings of 26 segments with every segment 32.55 um long raise the PTAT share and give 0.45 to 0.50%. The branch is not merged, for the spread below.
+The 16:128 redesign cut R2 from 23 to 20 segments, and current_drift went from 0.34% to 2.69, 2.70 and 2.79% at typ, slow and fast (drift bench, extracted reference). The CTAT part had too large a share, and the current fell by 4.5% from -20 to 85 C. In a trial, R2 strings of 26 segments with every segment 32.55 um long raise the PTAT share and give 0.45 to 0.50%. It is not in the design, for the spread below. The trial's sizes are given here and below so that it can be drawn again.
 
 ## Current spread at its limit after the drift re-centring
 
@@ -194,7 +194,7 @@ On the re-centred reference the trip bench's 40 seeds at typ gave a code-10 spre
 
 ## Bias copy node above VDDA at wake-up
 
-In the same CI run of fd3ad82 the stress bench at fast read 5.42 V |VDS| on the bias block's Xn2, whose drain node n2 between Xnc2 and Xn2 rose from 0 to 5.4 V during the wake-up and back within 0.2 us. The doubled VBP copy (Xnc2 w=64u, Xn2 w=96u l=36u) brought it, and the earlier copy keeps the stress figures at 3.71 to 3.74 V. It stays with the branch.
+In the same CI run of fd3ad82 the stress bench at fast read 5.42 V |VDS| on the bias block's Xn2, whose drain node n2 between Xnc2 and Xn2 rose from 0 to 5.4 V during the wake-up and back within 0.2 us. The doubled VBP copy (Xnc2 w=64u, Xn2 w=96u l=36u) brought it, and the earlier copy keeps the stress figures at 3.71 to 3.74 V. It stays with the trial.
 
 ## Loop bench without an operating point at one segment length
 
