@@ -39,9 +39,6 @@ Cphase_on phase_on 0 10f
 
 Xdut vdda vddl 0 e1 e2 pd phase_a phase_b comp_clk code3 code2 code1 code0 flag phase_on gopstimbias
 
-* every vector on the 10 ns output grid, since the whole netlist is saved
-.options interp
-
 * KLU, because the sparse solver spent most of the slow corner's run time factorising. No
 * analysis here is a .noise, which KLU would break.
 .option klu
@@ -51,9 +48,9 @@ set num_threads=1
 save all
 tran 10n 26u
 
-* every device's terminals, for the stress figures
+* every device's terminals at every time point the simulator took, since an undershoot at a
+* phase end lasts about 1 ns and falls between the points of a 10 ns grid
 listing e > listing.txt
-linearize
 write stress.raw
 .endc
 .end
