@@ -85,9 +85,11 @@ where that coverage is still missing. Figures come from the configuration
        DCVS latches settle at random, and pd low with phase_a high drives
        20 to 50 uA DC into tissue.
      - high
-     - A VDDL monitor on VDDA (under 10 nA) forces the pd shifter into
+     - A VDDL monitor on VDDA (under 10 nA) holds the pd shifter's output at
        power-down whenever VDDL is absent or low, and everything that can
-       source current is gated by pd.
+       source current is gated by pd, so the electrodes stay grounded. The
+       other shifters' inputs then float, so VDDA draws far more than the
+       power-down current, and VDDL must stay up whenever VDDA is.
      - project rows ``vddl_absent`` and ``vddl_late`` (vddl bench, largest
        electrode current at most 1 nA at every corner).
    * - 8
@@ -198,21 +200,20 @@ changes. The faults below stood. Figures are schematic figures.
      - Removed with fault 12: the start-up still lifts o1, but o1 no longer
        has a capacitor to the gate line.
      - project rows ``stress_vgs``, ``stress_vgd`` and ``stress_vds`` at fast.
-       What is left is 20 to 140 mV beyond the rails for a few ns at control
-       edges (see below), so the rows stay stretch.
+       What is left is the undershoot of the bridge's phase-switch enables at
+       each phase end (see below), so the rows stay stretch.
 
-The rows stay stretch because what is left above 3.6 V is inherent to
-switched CMOS at these edges rather than a stress of its own. In the stress
-bench at fast (code 15 into 30 kOhm, wake-up and both phase edges, extracted
-reference) the largest figures are 3.64 V \|VGS\| on the adaptor's flag latch
-input, 3.67 V \|VGD\| on the bias block's VBC cascode and 3.74 V \|VDS\| on an
-NMOS of the bridge's dump-enable stack. Each is a node that a fast control
-edge kicks 20 to 140 mV beyond a rail through a gate-drain capacitance for a
-few nanoseconds (a stack node between two off devices, a pull-up's gate or a
-diode line) before the junction clamps it. Holding every such node inside
-the rails would need a clamp or a slowed edge on each, which buys no margin
-that the kit's IO cells, rated and characterised at 3.6 V on the same
-devices, do not already rely on.
+In the stress bench at fast (code 15 into 30 kOhm, wake-up and both phase
+edges, extracted reference, every time point that the simulator takes) the
+largest figures are 4.20 V \|VGS\| on the enable drivers Xa_sw_p and Xb_sw_p
+and 4.20 V \|VGD\| and \|VDS\| on the enable pull-ups Xa_sw_n_p3 and
+Xb_sw_n_p3. When a phase ends, the enable a_sw_n or b_sw_n is held low only by
+one 0.5 um NMOS of its stack while the electrode grounds and the dump switch
+pull the electrodes down from about 1.9 V, and the 20 um top switch that it
+drives couples the fall onto it. The enable goes about 0.6 V below ground for
+about a nanosecond, until the drain junction of its stack conducts. The rows
+stay stretch, since the specification sets no limit on device stress, and stay
+open in signoff/pending. No circuit change has been made for the undershoot.
 
 Comparator and supply-step proposal
 -----------------------------------
@@ -498,3 +499,9 @@ outside the project. The rows carry the plan's numbers 22 to 25 in their text.
        doc/ci_cost.md, the design notes in the datasheet, and each failure
        is a short note with its run, cause and fix.
      - read at the next review.
+   * - 37
+     - A 10 ns stress grid missed the bridge enables' 0.6 V undershoot at
+       phase ends. VDDL absent was called power-down.
+     - low
+     - The stress bench reads every time point. VDDL must stay up with VDDA.
+     - stress rows at fast.

@@ -29,7 +29,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | h_bridge | ip/h_bridge.spice | phase switches, electrode grounds, the dump switch and a clock-free phase guard |
 | adaptor | ip/adaptor.spice | Rsense, 1/11 replica into 10 x Rsense, double-tail clocked comparator, flag latch |
 | level_up, level_down | ip/level_up.spice, ip/level_down.spice | VDDL to VDDA shifters, flag and phase state back to VDDL |
-| vddl_monitor | ip/vddl_monitor.spice | forces power-down whenever VDDL is missing |
+| vddl_monitor | ip/vddl_monitor.spice | holds the macro powered down, with the electrodes grounded, whenever VDDL is missing. VDDA then draws far more than the power-down current, so VDDL must stay up whenever VDDA is. |
 | gopstimbias | ip/gopstimbias.spice | analog top with estimated wire loads |
 | sequencer | rtl/sequencer.sv | wake-up count, flag check, ready, phase timing, comparator clock gate, flag_out gated by the phase state |
 
@@ -71,12 +71,12 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | trip_code0_sigma | max 1.4, sigma | 40 seeds: 0.6888 |  |  | % | met |
 | trip_current_mismatch | min 34, max 46 | 40 seeds: 39.16 to 40.59 |  |  | uA | met |
 | trip_current_sigma | max 1%, sigma/mean | 40 seeds: 0.9437 |  |  | % | met |
-| stress_vgs | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
-| stress_vgd | max 3.6, stretch |  |  | 3.706 | V | missed (stretch) |
-| stress_vds | max 3.6, stretch |  |  | 3.736 | V | missed (stretch) |
+| stress_vgs | max 3.6, stretch |  |  | 4.204 | V | missed (stretch) |
+| stress_vgd | max 3.6, stretch |  |  | 4.200 | V | missed (stretch) |
+| stress_vds | max 3.6, stretch |  |  | 4.204 | V | missed (stretch) |
 | reference_current | min 4.25, max 5.75 | 5.002 | 4.653 | 5.386 | uA | met |
 
-Every figure comes from the CI run of commit 87f863d on a clean clone (.ci/run: pytest, 86 tests passed, then `signoff run` on both configurations, each ending SIGNOFF PASS with every row met and every planted fault caught). The source is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these schematic figures, since only the reference is extracted. model_agreement compares the real-number model with that netlist, and the sequencer rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the fixed mismatch seeds at typ; the trip rows at both codes and the current's spread come from one set of 41 trip runs. The rows from flag_pulses down are the project's own (doc/design_review.rst), the rest the specification's, and reference_current is the reference alone in signoff/reference.toml. signoff/pending, which CI prints, lists the stress rows (stretch), the CPU budget and the drift margin.
+Every figure but the stress rows comes from the CI run of commit 87f863d on a clean clone (.ci/run: pytest, 86 tests passed, then `signoff run` on both configurations, each ending SIGNOFF PASS with every row met and every planted fault caught). The stress rows come from one run of the stress bench at fast on commit 055c26d (`signoff sim signoff/gopstimbias.toml stress --corner fast`). They arise at the bridge's phase-switch enables a_sw_n and b_sw_n, pulled about 0.6 V below ground for about a nanosecond at each phase end, which forward-biases the enable stack's drain junction. The source is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads; signoff's own table calls these schematic figures, since only the reference is extracted. model_agreement compares the real-number model with that netlist, and the sequencer rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the fixed mismatch seeds at typ; the trip rows at both codes and the current's spread come from one set of 41 trip runs. The rows from flag_pulses down are the project's own (doc/design_review.rst), the rest the specification's, and reference_current is the reference alone in signoff/reference.toml. signoff/pending, which CI prints, lists the stress rows (stretch), the CPU budget and the drift margin.
 
 The spread of the code-10 current, 0.943% against its 1% row, has no margin to spare, and the drift, 2.8% against 5%, spends most of its limit on the R1:R2 mix. A re-centred mix brought the drift to 0.5%, but it raises the spread to about 0.95% whatever the draw, so it stays off the design until the HBT or OTA term is smaller (doc/failures.md).
 

@@ -36,7 +36,7 @@ The reference is drawn by layout/reference.py, 273 by 251 um. The 144 branch HBT
 | pin | direction | domain | function |
 |---|---|---|---|
 | vdda | supply | | analog supply, 2.8 to 3.6 V |
-| vddl | supply | | logic and level-shifter input supply, 1.08 to 1.32 V |
+| vddl | supply | | logic and level-shifter input supply, 1.08 to 1.32 V whenever VDDA is up, power-down included |
 | vss | supply | | the one ground of the macro |
 | e1, e2 | inout | VDDA | electrodes; grounded in power-down and between phases |
 | clk | input | VDDL | 1 MHz clock of the sequencer and the comparator |
@@ -87,10 +87,12 @@ Every figure below comes from the CI run of commit 87f863d on a clean clone (`.c
 | reference current | reference alone | 4.65 | 5.00 | 5.39 | uA | 4.25 to 5.75 | signoff/reference.toml, extracted |
 | supply step, departure | 300 mV in 1 us, down and up, code 10, phase A | 2.91 | 3.31 | 3.65 | % | at most 10 | supply_step bench, extracted reference |
 | supply step, recovery to 1% | same | 1.88 | 1.92 | 1.99 | us | at most 5 | supply_step bench, extracted reference |
+| model against transistors | code 10, 20 kOhm | 0.00013 | 0.0017 | 0.0087 | % | at most 2 | model bench, model and extracted reference |
 | electrode current, VDDL absent | VDDA ramp | | 5.5e-7 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
 | electrode current, VDDL 100 us late | VDDA ramp | | 0.0072 | | nA | at most 1 | vddl bench, extracted reference (largest of the corners) |
 | VDDL lost in phase A, to under 1 nA | | | 0.076 | | us | at most 5 | vddl bench, extracted reference (largest of the corners) |
-| model against transistors | code 10, 20 kOhm | 0.00013 | 0.0017 | 0.0087 | % | at most 2 | model bench, model and extracted reference |
+
+With VDDL absent the electrodes stay grounded, but the level shifters' inputs float and the VDDA current fails the power-down limit by far.
 
 ## Sequencer timing
 
@@ -173,7 +175,7 @@ model/gopstimbias_model.sv reads like its equations. The current at a code is th
 
 ## Device stress
 
-The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at fast (3.6 V, 85 C) and prints the largest terminal voltages of any MOS device. They are 3.71 V |VGS|, 3.71 V |VGD| and 3.74 V |VDS|, against the 3.3 V rating of the process and the 3.6 V at which the kit's IO cells use the same devices. They are nodes of logic stacks, latch outputs and a bridge device that control edges kick 20 to 140 mV beyond a rail for a few ns. The 4.01 V |VDS| of earlier runs was the adaptor's tail node floating below ground in the simulation at power-up, which its estimated wire load ended. Devices that hold the full supply for long times use the rated lengths. These rows are stretch rows and stay open (signoff/pending).
+The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at fast (3.6 V, 85 C) and prints the largest terminal voltages of any MOS device over every time point that the simulator takes. They are 4.20 V |VGS|, 4.20 V |VGD| and 4.20 V |VDS| (`signoff sim signoff/gopstimbias.toml stress --corner fast` on commit 055c26d, extracted reference), against the 3.3 V rating of the process and the 3.6 V at which the kit's IO cells use the same devices. All three arise at the bridge's phase-switch enables a_sw_n and b_sw_n. When a phase ends, the enable is held low only by one 0.5 um NMOS of its stack while the electrode grounds and the dump switch pull the electrodes and the array output down from about 1.9 V, and the 20 um top switch that it drives couples that fall onto it. The enable is pulled about 0.6 V below ground for about a nanosecond (-0.597 V after phase A, -0.604 V after phase B), until the drain junction of its NMOS stack conducts. That puts 4.20 V between gate and source of the enable drivers Xa_sw_p and Xb_sw_p and across drain and source of Xa_sw_n_p3 and Xb_sw_n_p3. Devices that hold the full supply for long times use the rated lengths. These rows are stretch rows and stay open (signoff/pending).
 
 ## Not verified
 

@@ -211,3 +211,11 @@ With the pair at 500 um2 the 40 trip seeds gave 0.769%, but the drift bench read
 ## Loop bench operating point lost for some pair sizes
 
 The loop bench's operating point failed for pair lengths of 12 and 12.8 um at one corner each and converged at 11.8 to 12.4 um, so it belongs to the value.
+
+## Stress read on a 10 ns grid
+
+The stress bench interpolated every node onto its 10 ns output grid (`.options interp` and `linearize`), so the bridge's phase-switch enables, which fall to about -0.6 V for about a nanosecond at each phase end, read -0.4 mV, and the rows read 3.71 to 3.74 V at fast. The bench now writes every time point that the simulator takes, and the rows read 4.20 V (stress bench at fast on 055c26d, 142 CPU-seconds and a 314 MB raw file).
+
+## VDDL absent described as power-down
+
+The documents said that the VDDL monitor forces power-down whenever VDDL is missing. It holds pd_h at VDDA and the electrodes grounded, but seven shifters have their hold input on vss, so their set nodes float and VDDA draws far more than the power-down current. The vddl bench reads only the electrode current. The documents now say that VDDL must stay up whenever VDDA is.
