@@ -52,8 +52,11 @@ Each run is `/usr/bin/time -v bash .ci/run` on a fresh clone with CI=true and an
 | fd3ad82 | 25 min 32 s | 154.5 | re-centred reference, not landed; idle machine |
 | 87f863d | 23 min 54 s | 143.9 | trip bench with both codes in one wake-up; idle machine |
 | 15655e9 | 25 min 9 s | 149.3 | the records of 87f863d only; idle machine |
+| 981fe15 | 28 min 30 s | 168.7 | stress bench at every time point; idle machine, each trip run about 124 s against about 90 s for 87f863d |
 
 The same benches have cost from 113 to 139 CPU-minutes on different days (f99e1e7, 253c8f8, 918d7dd and 46fd58c differ only in records and the adaptor's wire loads), so the machine's speed alone moves the figure by about a fifth. A budget met by less than that margin is not met reliably.
+
+The stress bench at fast took 155 CPU-seconds as it was in 87f863d and 154 with every time point written (981fe15), run side by side on an idle machine, so the 981fe15 run's 168.7 minutes is the machine's speed as well.
 
 ## Cheaper trip runs that were tried
 

@@ -175,7 +175,7 @@ model/gopstimbias_model.sv reads like its equations. The current at a code is th
 
 ## Device stress
 
-The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at fast (3.6 V, 85 C) and prints the largest terminal voltages of any MOS device over every time point that the simulator takes. They are 4.20 V |VGS|, 4.20 V |VGD| and 4.20 V |VDS| (`signoff sim signoff/gopstimbias.toml stress --corner fast` on commit 055c26d, extracted reference), against the 3.3 V rating of the process and the 3.6 V at which the kit's IO cells use the same devices. All three arise at the bridge's phase-switch enables a_sw_n and b_sw_n. When a phase ends, the enable is held low only by one 0.5 um NMOS of its stack while the electrode grounds and the dump switch pull the electrodes and the array output down from about 1.9 V, and the 20 um top switch that it drives couples that fall onto it. The enable is pulled about 0.6 V below ground for about a nanosecond (-0.597 V after phase A, -0.604 V after phase B), until the drain junction of its NMOS stack conducts. That puts 4.20 V between gate and source of the enable drivers Xa_sw_p and Xb_sw_p and across drain and source of Xa_sw_n_p3 and Xb_sw_n_p3. Devices that hold the full supply for long times use the rated lengths. These rows are stretch rows and stay open (signoff/pending).
+The stress bench runs a wake-up and both phase edges at code 15 into 30 kOhm at fast (3.6 V, 85 C) and prints the largest terminal voltages of any MOS device over every time point that the simulator takes. They are 4.20 V |VGS|, 4.20 V |VGD| and 4.20 V |VDS| (`signoff sim signoff/gopstimbias.toml stress --corner fast` on commit 055c26d and the CI run of 981fe15, extracted reference), against the 3.3 V rating of the process and the 3.6 V at which the kit's IO cells use the same devices. All three arise at the bridge's phase-switch enables a_sw_n and b_sw_n. When a phase ends, the enable is held low only by one 0.5 um NMOS of its stack while the electrode grounds and the dump switch pull the electrodes and the array output down from about 1.9 V, and the 20 um top switch that it drives couples that fall onto it. The enable is pulled about 0.6 V below ground for about a nanosecond (-0.597 V after phase A, -0.604 V after phase B), until the drain junction of its NMOS stack conducts. That puts 4.20 V between gate and source of the enable drivers Xa_sw_p and Xb_sw_p and across drain and source of Xa_sw_n_p3 and Xb_sw_n_p3. Devices that hold the full supply for long times use the rated lengths. These rows are stretch rows and stay open (signoff/pending).
 
 ## Not verified
 
