@@ -99,11 +99,9 @@ where that coverage is still missing. Figures come from the configuration
      - 3.6 V is inside the specification's supply range and the kit's IO
        cells use the same devices at 3.6 V. Long-stress devices use at least
        0.6 um (NMOS) and 0.5 um (PMOS). No clamp is added.
-     - macro and powerdown benches print the largest \|VGS\|, \|VGD\| and
-       \|VDS\| over every MOS device at every corner, the macro's recorded as
-       goals. The macro bench shows the reference's gate line kicked about
-       0.5 V above VDDA for about 1 us at each wake-up, through the Miller
-       capacitor, which is still open.
+     - project rows ``stress_vgs``, ``stress_vgd`` and ``stress_vds``: the
+       stress bench prints the largest \|VGS\|, \|VGD\| and \|VDS\| over
+       every MOS device at fast (faults 14 and 15).
    * - 9
      - Wrong PTAT mix for npn13G2. VBE falls about 1.3 mV/K, not 1.8, so a 47%
        PTAT mix drifts 2 to 3% hot and puts the fast corner near +14%.

@@ -106,7 +106,7 @@ The controller must leave at least one idle cycle between the two phases of a pu
 | outputs unknown after reset | 0 | 0 | reset test with every input unknown, Icarus |
 | route violations | 0 | 0 | stock OpenROAD flow, ihp-sg13g2, slow and fast corners |
 | worst setup slack | 299.7 ns | at least 0 | same, 1 MHz, 5% derate |
-| worst hold slack | 0.115 ns | at least 0 | same |
+| worst hold slack | 0.119 ns | at least 0 | same |
 
 The clock-gate latch that makes comp_clk borrows time on every cycle, since its enable starts on the edge that opens it, and OpenSTA reports a borrowing latch with a slack of zero. The setup figure counts that latch by the time that it can still borrow before it closes, and every other endpoint by its plain slack.
 
