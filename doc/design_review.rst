@@ -201,17 +201,10 @@ changes. The faults below stood. Figures are schematic figures.
        What is left is the undershoot of the bridge's phase-switch enables at
        each phase end (see below), so the rows stay stretch.
 
-In the stress bench at fast (code 15 into 30 kOhm, wake-up and both phase
-edges, extracted reference, every time point that the simulator takes) the
-largest figures are 4.20 V \|VGS\| on the enable drivers Xa_sw_p and Xb_sw_p
-and 4.20 V \|VGD\| and \|VDS\| on the enable pull-ups Xa_sw_n_p3 and
-Xb_sw_n_p3. When a phase ends, the enable a_sw_n or b_sw_n is held low only by
-one 0.5 um NMOS of its stack while the electrode grounds and the dump switch
-pull the electrodes down from about 1.9 V, and the 20 um top switch that it
-drives couples the fall onto it. The enable goes about 0.6 V below ground for
-about a nanosecond, until the drain junction of its stack conducts. The rows
-stay stretch, since the specification sets no limit on device stress, and stay
-open in signoff/pending. No circuit change has been made for the undershoot.
+The stress figures and where they arise are in the datasheet's Device stress
+section. The rows stay stretch, since the specification sets no limit on
+device stress, and stay open in signoff/pending. No circuit change has been
+made for the enables' undershoot.
 
 Comparator and supply-step proposal
 -----------------------------------

@@ -214,7 +214,7 @@ The loop bench's operating point failed for pair lengths of 12 and 12.8 um at on
 
 ## Stress read on a 10 ns grid
 
-The stress bench interpolated every node onto its 10 ns output grid (`.options interp` and `linearize`), so the bridge's phase-switch enables, which fall to about -0.6 V for about a nanosecond at each phase end, fell between its points, and the rows read 3.71 to 3.74 V at fast (the same bench of 77de2e2, run again beside the new one). The bench now writes every time point that the simulator takes, and the rows read 4.20 V (stress bench at fast on 055c26d). Its cost did not change (154 against 155 CPU-seconds side by side), and its raw file is 314 MB.
+The stress bench interpolated every node onto its 10 ns output grid (`.options interp` and `linearize`), so the bridge's phase-switch enables, which fall to about -0.6 V for about a nanosecond at each phase end, fell between its points, and the rows read 3.71 to 3.74 V at fast (the same bench of 77de2e2, run again beside the new one). The bench now writes every time point that the simulator takes, and the rows read 4.20 V (stress bench at fast on 055c26d). Its raw file is 314 MB.
 
 ## VDDL absent described as power-down
 
