@@ -76,7 +76,7 @@ Every analog device is a kit device (sg13_hv MOS, npn13G2, rppd, cap_cmim). The 
 | stress_vds | max 3.6, stretch |  |  | 4.204 | V | missed (stretch) |
 | reference_current | min 4.25, max 5.75 | 5.002 | 4.653 | 5.386 | uA | met |
 
-Every figure comes from the CI run of commit 981fe15 on a clean clone (86 tests passed, SIGNOFF PASS on both configurations, every planted fault caught). The stress rows arise at the bridge's phase-switch enables (a_sw_n, b_sw_n), pulled about 0.6 V below ground for about a nanosecond at each phase end, which forward-biases their NMOS stack's drain junction. The source is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads, which signoff's table calls schematic figures. model_agreement compares the real-number model with that netlist, and the sequencer rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the fixed mismatch seeds at typ, all from one set of 41 trip runs. The rows from flag_pulses down are the project's own (doc/design_review.rst), the rest the specification's, and reference_current is the reference alone in signoff/reference.toml. signoff/pending, which CI prints, lists the stress rows, the CPU budget and the drift margin.
+Every figure comes from the CI run of commit 545c2e6 on a clean clone (86 tests passed, SIGNOFF PASS on both configurations, every planted fault caught). The stress rows arise at the bridge's phase-switch enables (a_sw_n, b_sw_n), pulled about 0.6 V below ground for about a nanosecond at each phase end, which forward-biases their NMOS stack's drain junction. The source is the transistor netlist with the reference drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads, which signoff's table calls schematic figures. model_agreement compares the real-number model with that netlist, and the sequencer rows run rtl/sequencer.sv in Icarus or through the OpenROAD flow. A seed count gives the range over the fixed mismatch seeds at typ, all from one set of 41 trip runs. The rows from flag_pulses down are the project's own (doc/design_review.rst), the rest the specification's, and reference_current is the reference alone in signoff/reference.toml. signoff/pending, which CI prints, lists the stress rows, the CPU budget and the drift margin.
 
 The spread of the code-10 current, 0.943% against its 1% row, has no margin to spare, and the drift, 2.8% against 5%, spends most of its limit on the R1:R2 mix. A re-centred mix brought the drift to 0.5% but raised the spread to about 0.95%, so it waits for a smaller HBT or OTA term (doc/failures.md).
 
@@ -91,7 +91,7 @@ make test     # pytest on the measurements, then signoff run on every configurat
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with ivlng), Icarus Verilog, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of the design flow on this machine. `signoff run` ends with its verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list, signoff/pending. CI (.ci/run) installs what it uses, prints signoff/pending and runs `make test`.
 
-The last CI run, on a clean clone of 981fe15 (`/usr/bin/time -v bash .ci/run`, CI=true, empty HOME, machine otherwise idle), took 28 min 30 s of wall time on 8 cores and 168.7 CPU-minutes (10,067 s user, 55 s system), over both the 25-minute and the 120-minute budget. The same benches have cost 113 to 169 CPU-minutes on different days. signoff/pending keeps the item, and doc/ci_cost.md has the cost of each bench.
+The last CI run, on a clean clone of 545c2e6 (`/usr/bin/time -v bash .ci/run`, CI=true, empty HOME, machine otherwise idle), took 23 min 24 s of wall time on 8 cores, within the 25-minute budget, and 141.3 CPU-minutes (8,430 s user, 46 s system), over the 120-minute budget. The same benches have cost 113 to 169 CPU-minutes on different days. signoff/pending keeps the item, and doc/ci_cost.md has the cost of each bench.
 
 Other targets, outside CI unless named:
 

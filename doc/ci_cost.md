@@ -53,6 +53,7 @@ Each run is `/usr/bin/time -v bash .ci/run` on a fresh clone with CI=true and an
 | 87f863d | 23 min 54 s | 143.9 | trip bench with both codes in one wake-up; idle machine |
 | 15655e9 | 25 min 9 s | 149.3 | the records of 87f863d only; idle machine |
 | 981fe15 | 28 min 30 s | 168.7 | stress bench at every time point; idle machine, each trip run about 124 s against about 90 s for 87f863d |
+| 545c2e6 | 23 min 24 s | 141.3 | the benches of 981fe15; idle machine |
 
 The same benches have cost from 113 to 139 CPU-minutes on different days (f99e1e7, 253c8f8, 918d7dd and 46fd58c differ only in records and the adaptor's wire loads), so the machine's speed alone moves the figure by about a fifth. A budget met by less than that margin is not met reliably.
 
